@@ -1,0 +1,34 @@
+lunagap noise: output noise at the trimmed code
+* ------------------------------------------------------------------------------
+* noise.sp   output noise density and 10 Hz to 100 kHz total
+* ------------------------------------------------------------------------------
+
+* supply, 10 ohm source impedance
+vsup   vsup  0     dc {vdd} ac 1
+rsup   vsup  vdd   10
+.include $ROOT/bench/pins.inc
+
+* corner temperature, read before the trim moves to 27 C
+btemp  tnode 0     v=temper
+rtemp  tnode 0     1meg
+
+.control
+set num_threads=1
+op
+let corner_temp = v(tnode)
+set corner_temp = "$&corner_temp"
+.endc
+
+.include $ROOT/bench/trim_search.inc
+
+.control
+option temp = $corner_temp
+noise v(vref) vsup dec 20 10 100k
+let integrated_uv = 1e6 * onoise_total
+print integrated_uv
+setplot previous
+meas noise density_10k find onoise_spectrum at=10e3
+let density_10k_nv = 1e9 * density_10k
+print density_10k_nv
+.endc
+.end

@@ -1,0 +1,30 @@
+lunagap psrr: supply rejection at the trimmed code
+* ------------------------------------------------------------------------------
+* psrr.sp   supply rejection at 1 kHz
+* ------------------------------------------------------------------------------
+
+* supply, 10 ohm source impedance
+vsup   vsup  0     dc {vdd} ac 1
+rsup   vsup  vdd   10
+.include $ROOT/bench/pins.inc
+
+* corner temperature, read before the trim moves to 27 C
+btemp  tnode 0     v=temper
+rtemp  tnode 0     1meg
+
+.control
+set num_threads=1
+op
+let corner_temp = v(tnode)
+set corner_temp = "$&corner_temp"
+.endc
+
+.include $ROOT/bench/trim_search.inc
+
+.control
+option temp = $corner_temp
+ac dec 20 10 1e6
+let rejection = vdb(vdd) - vdb(vref)
+meas ac psrr_1k_db find rejection at=1e3
+.endc
+.end
