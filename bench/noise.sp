@@ -27,8 +27,13 @@ noise v(vref) vsup dec 20 10 100k
 let integrated_uv = 1e6 * onoise_total
 print integrated_uv
 setplot previous
-meas noise density_10k find onoise_spectrum at=10e3
-let density_10k_nv = 1e9 * density_10k
-print density_10k_nv
+
+* 20 points a decade from 10 Hz put 10 kHz at index 60
+if abs(frequency[60] / 1e4 - 1) < 1e-6
+  let density_10k_nv = 1e9 * onoise_spectrum[60]
+  print density_10k_nv
+else
+  echo "noise: no point at 10 kHz"
+end
 .endc
 .end

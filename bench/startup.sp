@@ -36,9 +36,9 @@ set final = "$&final"
 let final_error_pct = 100 * abs(v(vref) - $target) / $target
 print final_error_pct
 set final_error_pct = "$&final_error_pct"
-let vce_dc = vecmax(v(xdut.xcore.xptat.c1))
-if v(xdut.xcore.xptat.c2) - v(xdut.xcore.xptat.e2) > vce_dc
-  let vce_dc = v(xdut.xcore.xptat.c2) - v(xdut.xcore.xptat.e2)
+let vce_dc = vecmax(v(xdut.c1))
+if v(xdut.c2) - v(xdut.xcore.xptat.e2) > vce_dc
+  let vce_dc = v(xdut.c2) - v(xdut.xcore.xptat.e2)
 end
 if v(xdut.xcore.xout.x) > vce_dc
   let vce_dc = v(xdut.xcore.xout.x)
@@ -72,8 +72,8 @@ if $final_error_pct > 1
 end
 print settle_us
 
-let vce_q1 = vecmax(v(xdut.xcore.xptat.c1))
-let vce_q2 = vecmax(v(xdut.xcore.xptat.c2) - v(xdut.xcore.xptat.e2))
+let vce_q1 = vecmax(v(xdut.c1))
+let vce_q2 = vecmax(v(xdut.c2) - v(xdut.xcore.xptat.e2))
 let vce_q3 = vecmax(v(xdut.xcore.xout.x))
 let vce_max_v = $vce_dc
 foreach vce vce_q1 vce_q2 vce_q3

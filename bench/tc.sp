@@ -21,7 +21,7 @@ let vref_error_mv = 1000 * abs(v(vref) - $target)
 echo "code = $best"
 print vref_27c_v vref_error_mv
 
-* temperature sweep at the trimmed code
+* temperature sweep at the trimmed code, with the drop across R3
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -29,6 +29,8 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60
   option temp = $t
   dc vtsweep $t $t 1
   wrdata tc_sweep.txt v(vref)
+  let r3_drop = v(xdut.xcore.xout.x) - v(xdut.xcore.xout.b3)
+  wrdata bow_sweep.txt r3_drop
   unset wr_vecnames
 end
 .endc

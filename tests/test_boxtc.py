@@ -174,9 +174,17 @@ def test_read_sweep(name):
 
 def test_tc_post_signoff_dir(tmp_path):
     (tmp_path / "tc_sweep.txt").write_text((CASES / "tc_sweep_descending.txt").read_text())
+    (tmp_path / "bow_sweep.txt").write_text((CASES / "bow_sweep_ptat.txt").read_text())
     result = run_tc_post(signoff_dir=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout == f"tc_ppm = {sample_tc():.4f}\n"
+    assert result.stdout == f"tc_ppm = {sample_tc():.4f}\nbow_ratio = 1.0000\n"
+
+
+def test_tc_post_signoff_dir_without_bow(tmp_path):
+    (tmp_path / "tc_sweep.txt").write_text((CASES / "tc_sweep_descending.txt").read_text())
+    result = run_tc_post(signoff_dir=tmp_path)
+    assert (result.returncode, result.stdout) == (1, "")
+    assert "bow_sweep.txt" in result.stderr
 
 
 def test_tc_post_file_argument():
