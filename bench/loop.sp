@@ -14,9 +14,9 @@ lunagap loop: phase margin of the regulation loop by double injection
 * Journal of Electronics, 1975). The same code on a loop of known margin is
 * tests/cases/loopgain_toy.sp.
 *
-* The tail gate of the amplifier is tied to its output inside lunagap_amp, so
-* it stays on the amplifier side of the break and its path is a local loop of
-* the driver, not part of T.
+* The amplifier's tail gate stays on the pgate side of the break, so the tail
+* path, which forms a loop of its own through the amplifier output, is opened
+* too and T holds every feedback path of the reference.
 
 .include $ROOT/ip/lunagap_core.spice
 
@@ -44,7 +44,7 @@ cload  vref  0     2p
 * ------------------------------------------------------------------------------
 
 xstart vdd 0 pgate top lunagap_startup
-xamp   vdd 0 c2 c1 amp_out lunagap_amp
+xamp   vdd 0 c2 c1 amp_out pgate lunagap_amp
 xcore  vdd 0 pgate pcas c1 c2 top tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20
 + tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
@@ -159,7 +159,7 @@ if $valid eq 1
 else
   if crossings gt 0
     let phase_at_crossing = margin - 180
-    echo "loop: not a margin, for diagnosis only: at $&ugf Hz the phase is $&phase_at_crossing deg from 1 mHz on"
+    echo "loop: for diagnosis only, T crosses 0 dB at $&ugf Hz with its phase, continuous from 1 mHz, at $&phase_at_crossing deg"
   end
   let phase_margin_deg = -999
 end

@@ -7,13 +7,13 @@
 .include $ROOT/ip/lunagap_core.spice
 .include $ROOT/ip/lunagap.spice
 
-* code pins, 1 kohm source impedance
-vc0    c0s   0     dc 0
-vc1    c1s   0     dc 0
-vc2    c2s   0     dc 0
-vc3    c3s   0     dc 0
-vc4    c4s   0     dc 0
-vc5    c5s   0     dc 0
+* code pins, 1 kohm source impedance; the pwl is set only by the start-up deck
+vc0    c0s   0     dc 0 pwl(0 0 1 0)
+vc1    c1s   0     dc 0 pwl(0 0 1 0)
+vc2    c2s   0     dc 0 pwl(0 0 1 0)
+vc3    c3s   0     dc 0 pwl(0 0 1 0)
+vc4    c4s   0     dc 0 pwl(0 0 1 0)
+vc5    c5s   0     dc 0 pwl(0 0 1 0)
 rc0    c0s   code0 1k
 rc1    c1s   code1 1k
 rc2    c2s   code2 1k

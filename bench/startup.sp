@@ -46,18 +46,42 @@ end
 set vce_dc = "$&vce_dc"
 
 * code pins rise with the supply
-let k = 0
-foreach pin vc0 vc1 vc2 vc3 vc4 vc5
-  let bit = floor($best / 2^k) - 2 * floor($best / 2^(k + 1))
-  if bit > 0
-    alter @$pin[pwl] = [ 0 0 $ramp $supply ]
-  end
-  let k = k + 1
+let bit = floor($best / 1) - 2 * floor($best / 2)
+if bit > 0
+  alter @vc0[pwl] = [ 0 0 $ramp $supply ]
+end
+let bit = floor($best / 2) - 2 * floor($best / 4)
+if bit > 0
+  alter @vc1[pwl] = [ 0 0 $ramp $supply ]
+end
+let bit = floor($best / 4) - 2 * floor($best / 8)
+if bit > 0
+  alter @vc2[pwl] = [ 0 0 $ramp $supply ]
+end
+let bit = floor($best / 8) - 2 * floor($best / 16)
+if bit > 0
+  alter @vc3[pwl] = [ 0 0 $ramp $supply ]
+end
+let bit = floor($best / 16) - 2 * floor($best / 32)
+if bit > 0
+  alter @vc4[pwl] = [ 0 0 $ramp $supply ]
+end
+let bit = floor($best / 32) - 2 * floor($best / 64)
+if bit > 0
+  alter @vc5[pwl] = [ 0 0 $ramp $supply ]
 end
 
-let stop = $ramp + 2m
+* 1.2 ms after the ramp shows that vref stays settled. A 10 us ramp at
+* -40 C stops the solver on Q1 near 0.3 V unless the step is held under
+* a fortieth of the ramp.
+let stop = $ramp + 1.2m
 set stop = "$&stop"
-tran 0.2u $stop 0 1u
+let step_max = $ramp / 40
+if step_max > 1u
+  let step_max = 1u
+end
+set step_max = "$&step_max"
+tran 0.1u $stop 0 $step_max
 
 * last time outside 1% of the final value, from the end of the ramp
 let outside = (v(vref) gt 1.01 * $final) | (v(vref) lt 0.99 * $final)

@@ -4,7 +4,7 @@
 .subckt lunagap vdd vss vref code0 code1 code2 code3 code4 code5
 
 xstart  vdd vss pgate top lunagap_startup
-xamp    vdd vss c2 c1 pgate lunagap_amp
+xamp    vdd vss c2 c1 pgate pgate lunagap_amp
 xcore vdd vss pgate pcas c1 c2 top tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20
 + tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32

@@ -1,24 +1,28 @@
 * ------------------------------------------------------------------------------
 * lunagap_amp.spice   two-stage Miller error amplifier
 * ------------------------------------------------------------------------------
-.subckt lunagap_amp vdd vss inp inn out
+.subckt lunagap_amp vdd vss inp inn out bias
 
 * ------------------------------------------------------------------------------
-* tail, a copy of the core current
+* tail, two copies of the core current
 * ------------------------------------------------------------------------------
-* The tail's gate is the output, which the loop holds at the core's pgate, so
-* the tail tracks the PTAT current. It is a source, not the output's load.
-xm_tail  tail  out   vdd  vdd sg13_hv_pmos w=10u l=10u
+* The tail's gate is tied to pgate in the top cell, so the tail tracks the
+* PTAT current. It has a port of its own so that the loop bench can open the
+* loop on the pgate side of it, where every feedback path passes the break.
+* Twice the core current doubles gm of the pair, which the 1 kHz PSRR needs.
+xm_tail1 tail  bias  vdd  vdd sg13_hv_pmos w=10u l=10u
+xm_tail2 tail  bias  vdd  vdd sg13_hv_pmos w=10u l=10u
 
 * ------------------------------------------------------------------------------
 * first stage
 * ------------------------------------------------------------------------------
 * input pair 40u/10u: 400 um2 each, because its flicker is multiplied by
-* the core gain of about 6 at vref; gm/ID near 10 /V at 2.25 uA
+* the core gain of about 6 at vref
 xm_inn   d1    inn   tail vdd sg13_hv_pmos w=40u l=10u
 xm_inp   o1    inp   tail vdd sg13_hv_pmos w=40u l=10u
-* load 10u/40u: strong inversion and low gm, so its flicker referred to the
-* input stays under that of the pair
+* Load 10u/40u. Its flicker referred to the input falls as 1/L, so it is
+* long; d1 sits near 1.1 V at 4.5 uA, which leaves the pair in saturation
+* at 125 C, where the input common mode is lowest.
 xn_l1    d1    d1    vss  vss sg13_hv_nmos w=10u l=40u
 xn_l2    o1    d1    vss  vss sg13_hv_nmos w=10u l=40u
 
@@ -42,9 +46,10 @@ xm_up2   out   pb    vdd  vdd sg13_hv_pmos w=10u l=10u
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
-* 28u x 28u cap_cmim, about 1.2 pF, with a nulling rppd near 1/gm of the driver
-xc_m     cz    out   cap_cmim w=28u l=28u
-xr_z     o1    cz    vss  rppd w=0.5u l=10u b=2
+* 40u x 40u cap_cmim, about 2.4 pF. The series rppd is kept small, because a
+* nulling resistor near 1/gm of the driver lost phase in the loop bench.
+xc_m     cz    out   cap_cmim w=40u l=40u
+xr_z     o1    cz    vss  rppd w=1u l=2u b=0
 
 * wire loads
 cw_tail  tail  vss 6f

@@ -1,0 +1,56 @@
+# ------------------------------------------------------------------------------
+# Makefile   lunagap bandgap reference flows
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/lunagap.toml
+TYP     := tc trim noise psrr supply startup loop
+
+.PHONY: all tables blocks typ test unit signoff pending clean
+
+all: typ
+
+# ------------------------------------------------------------------------------
+# Device tables and R3 sizing
+# ------------------------------------------------------------------------------
+
+tables:
+	$(PYTHON) -m lunagap.tables
+	$(PYTHON) -m lunagap.r3_sizing
+
+# ------------------------------------------------------------------------------
+# Generated netlists
+# ------------------------------------------------------------------------------
+
+blocks:
+	$(PYTHON) -m lunagap.gen_blocks
+	$(PYTHON) -m lunagap.gen_trim
+
+# ------------------------------------------------------------------------------
+# Whole reference at typical
+# ------------------------------------------------------------------------------
+
+typ:
+	@for bench in $(TYP); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+	$(PYTHON) -m lunagap.typ
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: unit pending signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
