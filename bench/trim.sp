@@ -39,6 +39,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
       set step_max = 1e3
     end
   end
+  if $code = 32
+    let vref_code32_v = v(vref)
+    print vref_code32_v
+  end
   set last = "$&now"
 end
 let range_mv = $last - $first

@@ -68,8 +68,9 @@ xq1    c1 c1 vss vss {npn}
 * PMOS mirror, unit 10u/10u
 * ------------------------------------------------------------------------------
 * 100 um2 per unit for about 0.7 mV sigma of dVth between the 1x and 4x
-* sides; VSG 1.24 V and gm/ID near 4 /V at 4.5 uA (under 6 /V, so the ratio
-* error that survives the trim stays small).
+* sides. At 0.45 uA/um, VSG is near 1.24 V and gm/ID near 3.4 /V (L=5u at
+* twice the density in tables/mos_hv.csv), under 6 /V, so the ratio error
+* that survives the trim stays small.
 xm_c1   s_c1  pgate vdd  vdd sg13_hv_pmos w=10u l=10u
 xm_c2   s_c2  pgate vdd  vdd sg13_hv_pmos w=10u l=10u
 xm_o1   s_o1  pgate vdd  vdd sg13_hv_pmos w=10u l=10u

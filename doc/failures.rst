@@ -1,0 +1,112 @@
+..
+   ------------------------------------------------------------------------------
+   failures.rst   design failures met and their fixes
+   ------------------------------------------------------------------------------
+
+lunagap design failures
+=======================
+
+Each failure below was met while the first cut was built at the typical corner.
+The runs named are `signoff sim` runs of signoff/lunagap.toml and plain ngspice
+runs of decks derived from them.
+
+1. Loop oscillation with a small Miller capacitor
+-------------------------------------------------
+
+The Miller capacitor was cut from 2.4 pF to 0.6 pF to raise the 1 kHz PSRR.
+The start-up transient at tt and 125 C then settled into a limit cycle near
+100 kHz with vref swinging from 0.86 to 1.34 V, while the AC PSRR run, which
+starts from a DC solution, still reported 61 dB. The cause is a second pole
+close to the crossover of the regulation loop. The capacitor was put back to
+2.4 pF and the loop bench now measures the phase margin at every corner.
+
+2. Operating points that would not converge after a code change
+---------------------------------------------------------------
+
+After the trim search altered a code pin, `op` failed in gmin and source
+stepping with singular-matrix warnings on the pass-tree and filter nodes and
+fell back to a transient operating point that took minutes. The off pass gates
+leave nodes connected only through capacitors and leakage. The simulator option
+rshunt = 1e15 ohm ([spice] options of signoff/lunagap.toml) fixed it. In plain
+ngspice runs of the tc deck at code 0, a shunt of 1e14 ohm moved vref by 0.9 uV
+against no shunt and 1e16 ohm by 0.006 uV, so 1e15 ohm moves it by about 0.1 uV.
+
+3. Temperature sweep by `dc temp`
+---------------------------------
+
+A `dc temp -40 125 5` sweep of the core returned two interleaved solutions,
+with vref alternating between 0.84 and 1.26 V. Each temperature is now its own
+operating point (`option temp`, then a one-point DC sweep that writes the
+temperature beside vref).
+
+4. Integrated noise of 66 uVrms
+-------------------------------
+
+The first amplifier (input pair 20u/5u, load 5u/10u) gave 66 uVrms from 10 Hz to
+100 kHz at tt. Summing the sources of the noise run by block showed 63 uVrms from
+the amplifier, nearly all flicker of the pair and the NMOS load, which the core
+gain of about 6 carries to vref. The pair was made 40u/10u and the load 10u/40u;
+the same run then gave 33 uVrms.
+
+5. PSRR below 50 dB, then phase margin below 45 deg
+---------------------------------------------------
+
+With one tail unit and 2.4 pF the 1 kHz PSRR was 47.6 dB at tt, because above
+the amplifier's dominant pole the Miller capacitor holds the output to the
+first stage, which is referred to ground, while the mirror needs pgate to
+follow vdd. A smaller capacitor (1.2 pF) reached 54 dB but left 21 to 23 deg of
+phase margin at tt. Two tail units with 2.4 pF give 51.4 dB or more at the
+three corners, with a phase margin of 43.3 deg at fast_hot, -40 C and 3.0 V,
+which is still under the 45 deg row. A larger nulling resistor, a second-stage
+current of 1.5 times and a single replica device were each tried and lost
+phase. The row stays open.
+
+6. Loop gain negative at DC
+---------------------------
+
+The first loop bench opened the loop between the amplifier output and pgate
+while the amplifier's tail gate was wired to its own output inside the cell.
+The tail path then formed a local loop on the driver side of the break, and the
+measured loop gain was about -1600 at 1 mHz. The amplifier got a bias port for
+the tail gate, tied to pgate in the top cell, so the break opens every feedback
+path and the measured DC loop gain is near 100 dB.
+
+7. Start-up transient that ran at code 0
+----------------------------------------
+
+The start-up deck settled to tap0 instead of the trimmed code because
+`alter @$pin[pwl]` does not expand the variable, so the code pins stayed at 0 V
+in the transient. Each pin is now altered by its own name.
+
+8. Transient stopped at -40 C with the 10 us ramp
+-------------------------------------------------
+
+At tt, -40 C and a 10 us supply ramp the transient stopped with "timestep too
+small" on Q1 at about 1 us, near 0.3 V of supply. gmin, reltol, abstol,
+itl4, trap integration and xmu did not help. Holding the largest step under a
+fortieth of the ramp (0.25 us) did, so the deck sets it from the ramp time.
+
+9. Control-block values lost between analyses
+---------------------------------------------
+
+Vectors made with `let` vanish when an analysis opens a new plot, and
+`.param` values cannot be read in a control block. Values that must outlive an
+analysis are kept in `set` variables, and the target and ramp time are read
+through nodes held by a source.
+
+10. Characterisation loop that found false solutions
+----------------------------------------------------
+
+The R3 sizing bench forces the collector currents with an ideal loop. With a
+loop gain of 1e4 or more the operating point failed and fell back to a
+transient one while ngspice still exited 0, and without a base resistor the
+sweep jumped above 115 C to a solution with the transistor saturated. The loop
+gain is 1e3, a 100 kohm base resistor is in place, the sweeps run outward from
+27 C in 1 C steps, and lunagap/tables.py stops on any warning in the log.
+
+11. `meas` on a noise analysis
+------------------------------
+
+`meas` refuses noise results, so the 10 kHz density was read as nothing. The
+noise deck takes it from the spectrum point at 10 kHz (20 points a decade from
+10 Hz) after checking that frequency.

@@ -1,0 +1,108 @@
+# lunagap
+
+lunagap is a curvature-compensated bandgap voltage reference hard block for IHP SG13G2. It runs
+from 3.0 to 3.6 V over -40 to 125 C and serves sensor chips whose ADCs need a quiet, flat
+reference. A PTAT core sets I = VT ln 8 / R1 in two diode-connected npn13G2 branches (Q1 one
+unit, Q2 eight units with R1 in its emitter), held by a two-stage Miller error amplifier that
+drives a cascoded sg13_hv PMOS mirror. The mirror copies 4 I into the output branch, where the
+current flows down a 64-tap rppd string into the collector of Q3, whose base is fed through R3.
+The drop R3 IB3 grows faster than T because beta falls with temperature, and it cancels the bow
+of VBE3:
+
+    Vref(T) = VBE3(T) + 4 (R2(code) / R1) VT ln 8 + R3 IC3 / beta(T)
+
+A 6-bit selector of sg13_hv pass gates picks one tap without DC current, and a two-section
+rhigh and cap_cmim low-pass filter drives the pin. The design follows the exponential
+curvature compensation of "SiGe BiCMOS Precision Voltage References for Extreme Temperature
+Range Electronics" (Najafizadeh, Zhu, Krithivasan, Cressler et al.), Section III.
+
+## 1. Block diagram
+
+    vdd ─┬──────────────────┬──────────────────────────────────────┐
+         │                  │  cascoded PMOS mirror (pgate, pcas)  │
+      start-up ─> pgate <─ amplifier (+ c2, - c1)    x1     x1    x4
+      (senses top)                                   │      │     │
+                                                     c1     c2    top ── tap63 ... tap0 ── R2a
+                                                     │      │                               │
+                                                     Q1     Q2 (8 units)                    X ── R3 ── base of Q3
+                                                     │      R1                              Q3 (4 units)
+                                                    vss    vss                             vss
+
+      tap0 ... tap63 ── trim selector (code[5:0]) ── rhigh ──┬── rhigh ──┬── vref (2 pF load)
+                                                    cap_cmim ┴  cap_cmim ┴── vss
+
+The pins are listed in the following table.
+
+| Pin       | Direction | Description                                                |
+|-----------|-----------|------------------------------------------------------------|
+| vdd       | supply    | 3.0 to 3.6 V                                               |
+| vss       | ground    | substrate and ground                                       |
+| vref      | output    | filtered reference, 2 pF load at most, no DC load          |
+| code[5:0] | input     | trim code, static CMOS levels on vdd; code 0 is the lowest |
+
+## 2. Results
+
+The following table holds the figures of the run `signoff run signoff/lunagap.toml` made on
+2026-12-25 (report in build/signoff/lunagap). Every figure is from the schematic: the core is not
+drawn yet, so no figure comes from an extracted layout, and the model is not built. The worst
+value over the corners, the 30 mismatch samples at tt and the rows' temperatures, supplies and
+ramps is given.
+
+| Row                   | Limit          | Figure (schematic)                        | Status |
+|-----------------------|----------------|-------------------------------------------|--------|
+| tc                    | 40 ppm/C       | 22.09 at slow_cold, 8.30 fast_hot, 4.45 tt | met    |
+| tc_mismatch           | 60 ppm/C       | 22.49, sample 5                           | met    |
+| tc_typical            | 40 ppm/C       | 4.45                                      | met    |
+| tc_stretch            | 15 ppm/C       | 4.45                                      | met    |
+| tc_bow                | 0.7            | 0.54 (bow with R3 over bow with R3 shorted) | met  |
+| vref_trim             | 1.5 mV         | 0.65 at tt                                | met    |
+| vref_trim_mismatch    | 1.5 mV         | 0.93, sample 10                           | met    |
+| trim_step             | 2.0 mV         | 1.84 at tt; other corners open (a)        | open   |
+| noise_10k             | 100 nV/rtHz    | 90.5 at fast_hot                          | met    |
+| noise_integrated      | 40 uVrms       | 34.6 at tt                                | met    |
+| noise_integrated_stretch | 20 uVrms    | 34.6 at tt                                | missed |
+| psrr_1k               | 50 dB          | 51.4 at tt                                | met    |
+| supply_current        | 100 uA         | 70.3 at tt                                | met    |
+| startup               | 1000 us        | 724 at slow_cold, -40 C, 10 us ramp       | met    |
+| startup_final         | 1 %            | 0.21 at slow_cold, -40 C                  | met    |
+| vce_max               | 1.2 V          | 0.80 at slow_cold, -40 C                  | met    |
+| phase_margin          | 45 deg         | 43.3 at fast_hot, -40 C, 3.0 V            | missed |
+| model_agreement       | 5 ppm/C        | no model yet                              | open   |
+
+(a) signoff voids the trim deck at slow_cold and fast_hot because it holds 27 C, as the row's own
+text asks; the deck printed 1.84 mV at both corners. The Vref target of the datasheet is
+1.0340 V (bench/trim_search.inc). Untrimmed, code 32 gives 1.0352 V at tt and the trim range is
+115.9 mV (`signoff sim signoff/lunagap.toml trim --corner tt`).
+
+Vref over temperature at the three corners, from the same run, is drawn in
+doc/vref_temperature.png (`python3 -m lunagap.plots`).
+
+## 3. Use
+
+The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`), with
+ngspice and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS from
+`signoff run` is signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
+
+Set up a fresh machine and run the whole reference at typical:
+
+    python3 -m pip install pytest numpy && make typ
+
+Run the tests, the open list and the whole sign-off:
+
+    make test
+
+`make tables` writes the device tables of tables/ (gm/ID, Ic-VBE and beta(T)) and the R3 sizing
+record tables/r3_sizing.txt. `make blocks` types out the regular netlists, and
+`python3 -m lunagap.noise_contrib` lists the noise of each block after `make typ`.
+
+## 4. Files
+
+| Folder   | Contents                                                                 |
+|----------|--------------------------------------------------------------------------|
+| ip/      | one subcircuit a file: startup, ptat, amp, output, trim, filter, core, top |
+| bench/   | ngspice testbenches of the sign-off rows; bench/blocks/ holds block benches |
+| lunagap/ | box-method TC, bow ratio, device tables, R3 sizing, netlist generators   |
+| tables/  | generated device tables                                                  |
+| tests/   | pytest tests, test inputs (cases/) and planted faults (faults/)          |
+| signoff/ | configuration, locked limits and the open list (pending)                 |
+| doc/     | design review, design failures and plots                                 |
