@@ -183,3 +183,34 @@ The following runs back the figures above.
        cannot be caught while phase_margin is missed, and is open
    * - tc deck with R3 ten times, plain ngspice at tt
      - tc 229.96 ppm/C, bow ratio 3.44
+
+4. Changes to the plan
+----------------------
+
+The first cut departs from the plan in the following points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Point
+     - Change and reason
+   * - lunagap_amp ports
+     - A sixth port, bias, drives the tail gate and is tied to pgate in the
+       top cell, so the loop bench can open every feedback path at one break.
+   * - Taps of the core
+     - tap63 is the net top, so lunagap_output and lunagap_core carry tap0
+       to tap62 as ports and the selector takes top as its tap63.
+   * - R1 and the step
+     - R1 is 120 string units, so the step is 1.84 mV and the core current
+       4.6 uA at tt and 27 C.
+   * - Amplifier currents
+     - The tail is two copies of the core current (9 uA) and the second
+       stage carries 18 uA, for the 1 kHz PSRR. The supply current is
+       70.3 uA at tt.
+   * - Filter
+     - The first capacitor is 236 pF (32 cap_cmim of 70 by 70 um) and the
+       second 30 pF, about 0.18 mm2 of MIM in all. The first section's
+       resistor is small (237 kohm) so the two poles lie close together
+       and the filter settles in 0.70 ms at slow_cold (bench/blocks run
+       outside CI). A smaller first capacitor has not been tried yet.

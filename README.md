@@ -91,7 +91,7 @@ Run the tests, the open list and the whole sign-off:
 
     make test
 
-`make tables` writes the device tables of tables/ (gm/ID, Ic-VBE and beta(T)) and the R3 sizing
+Plots need matplotlib (`python3 -m lunagap.plots`). `make tables` writes the device tables of tables/ (gm/ID, Ic-VBE and beta(T)) and the R3 sizing
 record tables/r3_sizing.txt. `make blocks` types out the regular netlists, and
 `python3 -m lunagap.noise_contrib` lists the noise of each block after `make typ`.
 
