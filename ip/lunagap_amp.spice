@@ -4,14 +4,15 @@
 .subckt lunagap_amp vdd vss inp inn out bias
 
 * ------------------------------------------------------------------------------
-* tail, two copies of the core current
+* tail, twice the core current
 * ------------------------------------------------------------------------------
 * The tail's gate is tied to pgate in the top cell, so the tail tracks the
 * PTAT current. It has a port of its own so that the loop bench can open the
 * loop on the pgate side of it, where every feedback path passes the break.
-* Twice the core current doubles gm of the pair, which the 1 kHz PSRR needs.
-xm_tail1 tail  bias  vdd  vdd sg13_hv_pmos w=10u l=10u
-xm_tail2 tail  bias  vdd  vdd sg13_hv_pmos w=10u l=10u
+* W/L of 2 against the mirror unit's 1 gives 9 uA, which doubles gm of the
+* pair for the 1 kHz PSRR. The small area keeps the load on pgate low, which
+* the phase margin at fast_hot needs; the tail needs no matching.
+xm_tail  tail  bias  vdd  vdd sg13_hv_pmos w=4u l=2u
 
 * ------------------------------------------------------------------------------
 * first stage
@@ -46,9 +47,11 @@ xm_up2   out   pb    vdd  vdd sg13_hv_pmos w=10u l=10u
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
-* 40u x 40u cap_cmim, about 2.4 pF. The series rppd is kept small, because a
-* nulling resistor near 1/gm of the driver lost phase in the loop bench.
-xc_m     cz    out   cap_cmim w=40u l=40u
+* 41u x 41u cap_cmim, about 2.5 pF: 47.6 deg of phase margin and 51.4 dB of
+* PSRR at their worst corners, where 42u gives 50.3 deg and 51.0 dB. The
+* series rppd is small, because a nulling resistor near 1/gm of the driver
+* lost phase in the loop bench.
+xc_m     cz    out   cap_cmim w=41u l=41u
 xr_z     o1    cz    vss  rppd w=1u l=2u b=0
 
 * wire loads

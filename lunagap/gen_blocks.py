@@ -91,7 +91,8 @@ xc_o4   top   pcas  s_o4 vdd sg13_hv_pmos w=10u l=2u
 * ------------------------------------------------------------------------------
 * The copy has no cascode on purpose: with no current pcas sits near vdd and
 * the cascodes are off, so the start-up must reach the core through this path.
-xm_b    nbc   pgate vdd  vdd sg13_hv_pmos w=10u l=20u
+* It is 2u/4u, half the mirror's W/L, and small to keep the load on pgate low.
+xm_b    nbc   pgate vdd  vdd sg13_hv_pmos w=2u  l=4u
 xn_b    nbc   nbc   vss  vss sg13_hv_nmos w=2u  l=10u
 xn_s    pcas  nbc   vss  vss sg13_hv_nmos w=2u  l=10u
 * diode 2u/10u: VSG 1.57 V at 2.25 uA leaves about 0.6 V across each mirror unit
