@@ -30,7 +30,7 @@ signoff/lunagap.toml` of 2026-12-25; all figures are from the schematic.
        about 45 ppm/C at slow_cold.
      - blocks tc
      - R3 sized from the beta(T) tables (section 2).
-     - tc at every corner: 22.09 ppm/C worst, at slow_cold (signoff run)
+     - tc at every corner: 22.10 ppm/C worst, at slow_cold (signoff run)
    * - 2
      - Beta falls as about T^-2.1, not 1/T, so the uncorrected bow is near
        14 ppm/C and the hand sizing of R3 is off.
@@ -44,28 +44,28 @@ signoff/lunagap.toml` of 2026-12-25; all figures are from the schematic.
        start-up at slow_cold.
      - blocks noise_10k
      - Two rhigh and cap_cmim sections, last capacitor 30 pF.
-     - noise_10k 90.45 nV/rtHz at fast_hot and startup 724 us at slow_cold
+     - noise_10k 89.95 nV/rtHz at fast_hot and startup 724 us at slow_cold
        (section 3)
    * - 4
      - Q3's base-current flicker through R3 was left out; at 0.86 Mohm it
        alone exceeds 40 uVrms.
      - blocks noise_integrated
      - R3 of 140 kohm, Q3 of four units.
-     - noise_integrated 34.6 uVrms; the noise listing of section 3
+     - noise_integrated 34.88 uVrms; the noise listing of section 3
    * - 5
      - The HBT area mismatch spreads the untrimmed Vref by 15 to 20 mV
        sigma against a trim range of about plus or minus 55 mV.
      - degrades margin
      - Step of 1.84 mV (R1 of 120 units), range 115.9 mV, typical centred
        near code 32.
-     - vref_trim_mismatch 0.93 mV worst of 30 samples (signoff run); the
+     - vref_trim_mismatch 0.87 mV worst of 30 samples (signoff run); the
        1,000-sample trim yield waits for the model
    * - 6
      - The mirror ratio error follows gm/ID and is not PTAT, so a part of
        it survives the trim.
      - degrades margin
      - Mirror units of 10u/10u, gm/ID near 4 /V.
-     - tc_mismatch 22.49 ppm/C worst of 30 samples (signoff run); model
+     - tc_mismatch 27.21 ppm/C worst of 30 samples (signoff run); model
        agreement is open
    * - 7
      - The trim step is PTAT, 2.32 mV at 125 C against the 2 mV row.
@@ -79,7 +79,7 @@ signoff/lunagap.toml` of 2026-12-25; all figures are from the schematic.
        fault.
      - fault not caught
      - The fault is R3 ten times too large.
-     - caught by tc_typical at 229.98 ppm/C (signoff run)
+     - caught by tc_typical at 229.99 ppm/C (signoff run)
    * - 9
      - The plan's gain and Vref were off: the card gives a best-TC Vref
        near 1.03 V.
@@ -95,7 +95,7 @@ signoff/lunagap.toml` of 2026-12-25; all figures are from the schematic.
      - R3 sized for the lowest typical TC with both extreme corners at or
        under 25 ppm/C (140 kohm), and the project row tc_bow: the bow after
        the best PTAT trim must be at most 0.7 of the bow with R3 shorted.
-     - tc_bow 0.54 at tt; the R3 ten-times fault gives 3.44 (section 3)
+     - tc_bow 0.54 at tt; the R3 ten-times fault gives 3.45 (section 3)
    * - 11
      - A start-up row judged against the last value of its own transient
        passes a core that never starts.
@@ -150,7 +150,7 @@ an ideal loop, 4 I into Q3 and a kit rppd R3, trimmed to a fixed target at
      - 0.55
 
 R3 = 140 kohm was chosen (seven 20 kohm segments of rppd w=0.5u l=39.1u).
-The whole circuit in the signoff run gave 4.45, 22.09 and 8.30 ppm/C at tt,
+The whole circuit in the signoff run gave 4.45, 22.10 and 8.30 ppm/C at tt,
 slow_cold and fast_hot, and a bow ratio of 0.54 at tt.
 
 3. Runs
@@ -164,25 +164,26 @@ The following runs back the figures above.
    * - Run
      - Figure
    * - `signoff sim signoff/lunagap.toml noise --corner fast_hot`
-     - noise_10k 90.45 nV/rtHz
+     - noise_10k 89.95 nV/rtHz
    * - `signoff sim signoff/lunagap.toml startup --corner slow_cold`
      - settling 724 us (-40 C, 10 us ramp), 234 us (-40 C, 1 ms ramp),
-       506 us (125 C, 10 us ramp), 12 us (125 C, 1 ms ramp); VCE 0.80 V
-   * - `python3 -m lunagap.noise_contrib --run build/signoff/lunagap/spec/noise/tt`
-     - 34.60 uVrms at tt: amplifier flicker 26.8, core flicker 13.4, filter
-       rhigh thermal 11.2, Q3 npn13G2 flicker 4.0, R1 rppd thermal 3.2,
-       R2 and R3 rppd thermal 2.2 uVrms
+       505 us (125 C, 10 us ramp), 12 us (125 C, 1 ms ramp); VCE 0.80 V
+   * - `python3 -m lunagap.noise_contrib` on the tt noise run of the signoff
+       run (one summary point, 10 points a decade)
+     - 34.86 uVrms at tt: amplifier flicker 27.2, mirror flicker 13.4,
+       filter rhigh thermal 11.2, amplifier thermal 9.7, Q3 npn13G2
+       flicker 4.0, R1 rppd thermal 3.2, R2 and R3 rppd thermal 2.2 uVrms
    * - `signoff sim signoff/lunagap.toml trim --corner tt`
      - code 32 untrimmed 1.0352 V, range 115.9 mV, step 1.84 mV
    * - signoff run, tc bench
      - trimmed code 31 at tt (1.0333 V), 26 at slow_cold, 35 at fast_hot
    * - signoff run, trim deck at fast_hot
      - 1.8391 mV step at 27 C (voided by signoff, see finding 7)
+   * - signoff run, loop bench
+     - phase margin 47.63 deg worst, at fast_hot, -40 C, 3.0 V
    * - signoff run, faults
-     - r3_ten_times caught by tc_typical (229.98 ppm/C); miller_tenth
-       cannot be caught while phase_margin is missed, and is open
-   * - tc deck with R3 ten times, plain ngspice at tt
-     - tc 229.96 ppm/C, bow ratio 3.44
+     - r3_ten_times caught by tc_typical (229.99 ppm/C, bow ratio 3.45);
+       miller_tenth caught by phase_margin (-44.9 deg)
 
 4. Changes to the plan
 ----------------------

@@ -17,8 +17,9 @@ The Miller capacitor was cut from 2.4 pF to 0.6 pF to raise the 1 kHz PSRR.
 The start-up transient at tt and 125 C then settled into a limit cycle near
 100 kHz with vref swinging from 0.86 to 1.34 V, while the AC PSRR run, which
 starts from a DC solution, still reported 61 dB. The cause is a second pole
-close to the crossover of the regulation loop. The capacitor was put back to
-2.4 pF and the loop bench now measures the phase margin at every corner.
+close to the crossover of the regulation loop. The capacitor was made larger
+again (section 5), and the loop bench now measures the phase margin at every
+corner.
 
 2. Operating points that would not converge after a code change
 ---------------------------------------------------------------
@@ -54,12 +55,35 @@ the same run then gave 33 uVrms.
 With one tail unit and 2.4 pF the 1 kHz PSRR was 47.6 dB at tt, because above
 the amplifier's dominant pole the Miller capacitor holds the output to the
 first stage, which is referred to ground, while the mirror needs pgate to
-follow vdd. A smaller capacitor (1.2 pF) reached 54 dB but left 21 to 23 deg of
-phase margin at tt. Two tail units with 2.4 pF give 51.4 dB or more at the
-three corners, with a phase margin of 43.3 deg at fast_hot, -40 C and 3.0 V,
-which is still under the 45 deg row. A larger nulling resistor, a second-stage
-current of 1.5 times and a single replica device were each tried and lost
-phase. The row stays open.
+follow vdd. The attempts, each from the loop and psrr benches through
+`signoff sim`, were the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Phase margin, worst (deg)
+     - PSRR, worst (dB)
+   * - 1.2 pF, one tail unit
+     - 21 to 23 at tt
+     - 54.4 at tt
+   * - 2.4 pF, two tail units (10u/10u each)
+     - 43.3 at fast_hot, -40 C, 3.0 V
+     - 51.4
+   * - as above, nulling rppd of 20 to 60 kohm, 1.5 times the second
+       stage, or one replica device
+     - 17 to 46 at tt
+     - not run
+   * - one tail device of 4u/2u and a bias copy of 2u/4u on pgate, 2.4 pF
+     - 44.9 at fast_hot, -40 C, 3.0 V
+     - 51.9
+   * - as above, 2.5 pF (41u by 41u)
+     - 47.6 at fast_hot, -40 C, 3.0 V
+     - 51.4
+
+The margin was short because every gate on pgate loads the second stage. The
+tail and the cascode-bias copy need no matching, so they were made small, and a
+slightly larger Miller capacitor then met both rows.
 
 6. Loop gain negative at DC
 ---------------------------

@@ -43,31 +43,34 @@ The pins are listed in the following table.
 ## 2. Results
 
 The following table holds the figures of the run `signoff run signoff/lunagap.toml` made on
-2026-12-25 (report in build/signoff/lunagap). Every figure is from the schematic: the core is not
-drawn yet, so no figure comes from an extracted layout, and the model is not built. The worst
-value over the corners, the 30 mismatch samples at tt and the rows' temperatures, supplies and
-ramps is given.
+2026-12-25 on the committed netlists (report in build/signoff/lunagap). Every figure is from the
+schematic: the core is not drawn yet, so no figure comes from an extracted layout, and the model
+is not built. The worst value over the corners, the 30 mismatch samples at tt and the rows'
+temperatures, supplies and ramps is given.
 
-| Row                   | Limit          | Figure (schematic)                        | Status |
-|-----------------------|----------------|-------------------------------------------|--------|
-| tc                    | 40 ppm/C       | 22.09 at slow_cold, 8.30 fast_hot, 4.45 tt | met    |
-| tc_mismatch           | 60 ppm/C       | 22.49, sample 5                           | met    |
-| tc_typical            | 40 ppm/C       | 4.45                                      | met    |
-| tc_stretch            | 15 ppm/C       | 4.45                                      | met    |
-| tc_bow                | 0.7            | 0.54 (bow with R3 over bow with R3 shorted) | met  |
-| vref_trim             | 1.5 mV         | 0.65 at tt                                | met    |
-| vref_trim_mismatch    | 1.5 mV         | 0.93, sample 10                           | met    |
-| trim_step             | 2.0 mV         | 1.84 at tt; other corners open (a)        | open   |
-| noise_10k             | 100 nV/rtHz    | 90.5 at fast_hot                          | met    |
-| noise_integrated      | 40 uVrms       | 34.6 at tt                                | met    |
-| noise_integrated_stretch | 20 uVrms    | 34.6 at tt                                | missed |
-| psrr_1k               | 50 dB          | 51.4 at tt                                | met    |
-| supply_current        | 100 uA         | 70.3 at tt                                | met    |
-| startup               | 1000 us        | 724 at slow_cold, -40 C, 10 us ramp       | met    |
-| startup_final         | 1 %            | 0.21 at slow_cold, -40 C                  | met    |
-| vce_max               | 1.2 V          | 0.80 at slow_cold, -40 C                  | met    |
-| phase_margin          | 45 deg         | 43.3 at fast_hot, -40 C, 3.0 V            | missed |
-| model_agreement       | 5 ppm/C        | no model yet                              | open   |
+| Row                      | Limit       | Figure (schematic)                              | Status |
+|--------------------------|-------------|-------------------------------------------------|--------|
+| tc                       | 40 ppm/C    | 22.10 slow_cold, 8.30 fast_hot, 4.45 tt          | met    |
+| tc_mismatch              | 60 ppm/C    | 27.21, worst of 30 samples at tt                | met    |
+| tc_typical               | 40 ppm/C    | 4.45                                            | met    |
+| tc_stretch               | 15 ppm/C    | 4.45                                            | met    |
+| tc_bow                   | 0.7         | 0.54, bow with R3 over bow with R3 shorted      | met    |
+| vref_trim                | 1.5 mV      | 0.65 at tt                                      | met    |
+| vref_trim_mismatch       | 1.5 mV      | 0.87, worst of 30 samples                       | met    |
+| trim_step                | 2.0 mV      | 1.84 at tt; slow_cold and fast_hot open (a)     | open   |
+| noise_10k                | 100 nV/rtHz | 89.95 at fast_hot                               | met    |
+| noise_integrated         | 40 uVrms    | 34.88 at tt                                     | met    |
+| noise_integrated_stretch | 20 uVrms    | 34.88 at tt                                     | missed |
+| psrr_1k                  | 50 dB       | 51.44 at tt                                     | met    |
+| supply_current           | 100 uA      | 74.27 at tt                                     | met    |
+| startup                  | 1000 us     | 724 at slow_cold, -40 C, 10 us ramp             | met    |
+| startup_final            | 1 %         | 0.21 at slow_cold, -40 C                        | met    |
+| vce_max                  | 1.2 V       | 0.80 at slow_cold, -40 C                        | met    |
+| phase_margin             | 45 deg      | 47.63 at fast_hot, -40 C, 3.0 V                 | met    |
+| model_agreement          | 5 ppm/C     | no model yet                                    | open   |
+
+Both planted faults are caught: R3 ten times too large by tc_typical (229.99 ppm/C) and a Miller
+capacitor a tenth of its size by phase_margin (-44.9 deg).
 
 (a) signoff voids the trim deck at slow_cold and fast_hot because it holds 27 C, as the row's own
 text asks; the deck printed 1.84 mV at both corners. The Vref target of the datasheet is
