@@ -8,20 +8,10 @@ vsup   vsup  0     dc {vdd} ac 1
 rsup   vsup  vdd   10
 .include $ROOT/bench/pins.inc
 
-* corner temperature, read before the trim moves to 27 C
-btemp  tnode 0     v=temper
-rtemp  tnode 0     1meg
-
-.control
-set num_threads=1
-op
-let corner_temp = v(tnode)
-set corner_temp = "$&corner_temp"
-.endc
-
 .include $ROOT/bench/trim_search.inc
 
 .control
+set num_threads=1
 option temp = $corner_temp
 noise v(vref) vsup dec 20 10 100k
 let integrated_uv = 1e6 * onoise_total

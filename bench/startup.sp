@@ -9,24 +9,17 @@ vsup   vsup  0     dc {vdd} pwl(0 0 {tramp} {vdd})
 rsup   vsup  vdd   10
 .include $ROOT/bench/pins.inc
 
-* corner temperature and ramp time, read into the control block
-btemp  tnode 0     v=temper
-rtemp  tnode 0     1meg
+* ramp time, read into the control block
 vramp  rnode 0     dc {tramp}
 rramp  rnode 0     1meg
-
-.control
-set num_threads=1
-op
-let corner_temp = v(tnode)
-set corner_temp = "$&corner_temp"
-let ramp = v(rnode)
-set ramp = "$&ramp"
-.endc
 
 .include $ROOT/bench/trim_search.inc
 
 .control
+set num_threads=1
+let ramp = v(rnode)
+set ramp = "$&ramp"
+
 * The final value is the regulated DC state at the trimmed code, at this
 * corner and temperature, so a core that never starts cannot pass.
 option temp = $corner_temp

@@ -2,7 +2,12 @@
 * trim_search.inc   27 C trim search at the vref pin
 * ------------------------------------------------------------------------------
 * Needs code pin sources vc0 to vc5 (0 V or the supply) and the node vref.
-* Leaves the trimmed code applied, the circuit at 27 C, and the code in $best.
+* Leaves the trimmed code applied, the circuit at 27 C, the code in $best and
+* the corner temperature in $corner_temp.
+
+* corner temperature, read before the trim moves to 27 C
+btemp  tnode 0     v=temper
+rtemp  tnode 0     1meg
 
 * datasheet target of the trimmed reference, read through a node
 .param vref_target = 1.0340
@@ -11,6 +16,10 @@ rtarget target 0 1meg
 
 .control
 set num_threads=1
+op
+let corner_temp = v(tnode)
+set corner_temp = "$&corner_temp"
+
 option temp = 27
 op
 let supply = v(vsup)
