@@ -5,8 +5,11 @@
 PYTHON  ?= python3
 CONFIG  := signoff/lunagap.toml
 TYP     := tc trim noise psrr supply startup loop
+TRIM    ?= auto
+JOBS    ?= 4
+QUIET   := amp ptat output
 
-.PHONY: all tables blocks typ test unit signoff pending clean
+.PHONY: all tables blocks typ corners contributors test unit signoff pending clean
 
 all: typ
 
@@ -35,6 +38,19 @@ typ:
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 	$(PYTHON) -m lunagap.typ
+
+# ------------------------------------------------------------------------------
+# Mismatch records, outside CI
+# ------------------------------------------------------------------------------
+
+corners:
+	$(PYTHON) -m lunagap.corners --trim $(TRIM) --jobs $(JOBS) --record tables/corners.txt
+
+contributors:
+	@for block in $(QUIET); do \
+	  $(PYTHON) -m lunagap.corners --corners tt --quiet $$block --no-steps --jobs $(JOBS) \
+	    --out build/contributors --record tables/contributors_$$block.txt || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -3,7 +3,8 @@
 * ------------------------------------------------------------------------------
 * Needs code pin sources vc0 to vc5 (0 V or the supply) and the node vref.
 * Leaves the trimmed code applied, the circuit at 27 C, the code in $best and
-* the corner temperature in $corner_temp.
+* the corner temperature in $corner_temp. A trim_code of 0 to 63 applies
+* that code in place of the search (make corners TRIM=N).
 
 * corner temperature, read before the trim moves to 27 C
 btemp  tnode 0     v=temper
@@ -13,6 +14,11 @@ rtemp  tnode 0     1meg
 .param vref_target = 1.0340
 vtarget target 0 dc {vref_target}
 rtarget target 0 1meg
+
+* fixed code, -1 for the search
+.param trim_code = -1
+vtrimcode fixed 0 dc {trim_code}
+rtrimcode fixed 0 1meg
 
 .control
 set num_threads=1
@@ -27,9 +33,31 @@ set supply = "$&supply"
 let target = v(target)
 set target = "$&target"
 
-* successive approximation, six steps
+let fixed = v(fixed)
+if fixed >= 0
+  if (fixed > 63) | (fixed ne floor(fixed))
+    echo "trim: error: trim_code $&fixed is not a code from 0 to 63"
+    quit 2
+  end
+end
+
+* untrimmed reference at the middle code, the first step of the search
+let k = 0
+foreach pin vc0 vc1 vc2 vc3 vc4 vc5
+  let level = $supply * (floor(32 / 2^k) - 2 * floor(32 / 2^(k + 1)))
+  alter $pin dc = $&level
+  let k = k + 1
+end
+op
+let vref_code32_v = v(vref)
+print vref_code32_v
+
+* successive approximation, five more steps
 set code = 0
-foreach bit 32 16 8 4 2 1
+if v(vref) <= $target
+  set code = 32
+end
+foreach bit 16 8 4 2 1
   let trial = $code + $bit
   set trial = "$&trial"
   let k = 0
@@ -68,6 +96,9 @@ if upper < 64
   if abs(v(vref) - $target) < $below
     set best = $upper
   end
+end
+if fixed >= 0
+  set best = "$&fixed"
 end
 
 * trimmed code applied
