@@ -9,7 +9,7 @@ TRIM    ?= auto
 JOBS    ?= 4
 QUIET   := amp ptat output
 
-.PHONY: all tables blocks typ corners contributors test unit signoff pending clean
+.PHONY: all tables blocks typ corners contributors rules test unit signoff pending clean
 
 all: typ
 
@@ -40,6 +40,13 @@ typ:
 	$(PYTHON) -m lunagap.typ
 
 # ------------------------------------------------------------------------------
+# Own measurement of LU.b and the wide-metal spacing on the drawn core
+# ------------------------------------------------------------------------------
+
+rules:
+	$(PYTHON) -m lunagap.rules build/layout/lunagap_core.gds --cell lunagap_core
+
+# ------------------------------------------------------------------------------
 # Mismatch records, outside CI
 # ------------------------------------------------------------------------------
 
@@ -49,7 +56,7 @@ corners:
 contributors:
 	@for block in $(QUIET); do \
 	  $(PYTHON) -m lunagap.corners --corners tt --quiet $$block --no-steps --jobs $(JOBS) \
-	    --out build/contributors --record tables/contributors_$$block.txt || exit 1; \
+	    --out build/contributors/$$block --record tables/contributors_$$block.txt || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------
