@@ -21,8 +21,8 @@ import sys
 # One rppd unit for R1, R2a and the string keeps the head share equal, so
 # every ratio holds over temperature and resistor corner.
 UNIT = "rppd w=2u l=0.5u b=0"
-R1_UNITS = 120       # step 4 VT ln8 / 120 = 1.79 mV at 27 C, under the 2 mV row
-R2A_UNITS = 145      # centres the tt trim near code 32
+R1_UNITS = 115       # step 4 VT ln8 / 115, near 1.9 mV at 27 C, for the widest range under 2 mV
+R2A_UNITS = 137      # puts the 1.0340 V target at code 31.8 at tt
 STRING_UNITS = 63    # taps 0 to 63, tap63 is the string top
 Q2_UNITS = 8
 Q3_UNITS = 4
@@ -61,7 +61,7 @@ PTAT = """\
 xq1    c1 c1 vss vss {npn}
 {q2}
 
-* R1, {r1_units} rppd units: I = VT ln8 / R1 = 4.5 uA at 27 C
+* R1, {r1_units} rppd units: I = VT ln8 / R1, about 4.8 uA at 27 C
 {r1}
 
 * ------------------------------------------------------------------------------
@@ -142,11 +142,11 @@ cw_top top vss 6f
 """
 
 # R3 from 20 kohm segments of rppd w 0.5 um
-R3_SEGMENTS = 7
+R3_SEGMENTS = 5
 R3_SEGMENT = "rppd w=0.5u l=39.1u b=0"
-R3_NOTE = """140 kohm, the lowest
-* typical TC that keeps slow_cold and fast_hot under 25 ppm/C in the R3
-* sizing run (tables/r3_sizing.txt)."""
+R3_NOTE = """100 kohm, the least worst
+* corner of tt, slow_cold and fast_hot that keeps the bow row: 80 kohm leaves
+* 0.74 of the bow at tt, over its 0.7, and 120 kohm 18.6 ppm/C at slow_cold."""
 
 
 def ptat():
