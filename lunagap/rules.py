@@ -58,7 +58,7 @@ SPACING = [
 ]
 
 # spaces are searched up to this many times the rule's value
-SEARCH_FACTOR = 4.0
+SEARCH_FACTOR = 25.0
 CIRCLE_POINTS = 128
 DISTANCE_RESOLUTION_UM = 0.005
 DISTANCE_CEILING_UM = 1000.0
@@ -166,11 +166,13 @@ def least_wide_space_um(layout, cell, layer, width, run, space):
     half = round(width / 2 / dbu)
     wide = metal.sized(-half).sized(half) & metal
     if wide.is_empty():
-        return None
+        return None, f"no line wider than {width:g} um"
     pairs = metal.separation_check(wide, round(SEARCH_FACTOR * space / dbu), False,
                                    kdb.Metrics.Euclidian, None, round(run / dbu) + 1, None)
     distances = [pair.distance() * dbu for pair in pairs.each()]
-    return min(distances) if distances else None
+    if not distances:
+        return None, f"no space under {SEARCH_FACTOR * space:g} um"
+    return min(distances), ""
 
 
 # ------------------------------------------------------------------------------
@@ -190,12 +192,11 @@ def measure(path, cell_name=None):
                  f"{'holds' if held else 'BROKEN'})")
 
     for name, layer, width, run, space in SPACING:
-        least = least_wide_space_um(layout, cell, layer, width, run, space)
+        least, why = least_wide_space_um(layout, cell, layer, width, run, space)
         figure = "space_" + name.lower().replace(".", "_") + "_um"
         where = f"{layer} wider than {width:g} um, run above {run:g} um"
         if least is None:
-            lines.append(f"{figure} = none  ({name}, {where}: no space under "
-                         f"{SEARCH_FACTOR * space:g} um)")
+            lines.append(f"{figure} = none  ({name}, {where}: {why})")
             continue
         held = least >= space - 1e-9
         broken += not held

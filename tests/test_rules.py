@@ -101,6 +101,7 @@ def test_clean_layout_holds(tmp_path):
     assert "space_mn_f_2_um = 0.700" in result.stdout
     assert "space_tm2_br_um = 5.500" in result.stdout
     assert "space_mn_e_4_um = none" in result.stdout
+    assert "no line wider than 0.39 um" in result.stdout
 
 
 @pytest.mark.parametrize("rule", sorted(BROKEN))
