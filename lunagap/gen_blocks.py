@@ -98,14 +98,7 @@ xn_s    pcas  nbc   vss  vss sg13_hv_nmos w=2u  l=10u
 * diode 2u/10u: VSG 1.57 V at 2.25 uA leaves about 0.6 V across each mirror unit
 xm_cb   pcas  pcas  vdd  vdd sg13_hv_pmos w=2u  l=10u
 
-* wire loads
-cw_pgate pgate vss 20f
-cw_pcas  pcas  vss 10f
-cw_c1    c1    vss 8f
-cw_c2    c2    vss 8f
-cw_e2    e2    vss 6f
-cw_top   top   vss 10f
-cw_nbc   nbc   vss 3f
+* No wire loads: the block is drawn, and its wiring comes from the extraction.
 .ends lunagap_ptat
 """
 
@@ -134,10 +127,7 @@ OUTPUT = """\
 * string, {string_units} units, tap0 to tap63 (tap63 is top)
 {string}
 
-* wire loads
-cw_x   x   vss 6f
-cw_b3  b3  vss 3f
-cw_top top vss 6f
+* No wire loads: the block is drawn, and its wiring comes from the extraction.
 .ends lunagap_output
 """
 
