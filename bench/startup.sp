@@ -66,12 +66,15 @@ end
 
 * 1.2 ms after the ramp shows that vref stays settled. A 10 us ramp at
 * -40 C stops the solver on Q1 near 0.3 V unless the step is held under
-* a fortieth of the ramp.
+* a fortieth of the ramp. With a 1 us step the 1 ms ramp at -40 C and
+* slow_cold stopped it on Q1 near 1.5 V, where the loop takes over from the
+* start-up, after small changes to the filter, so the step is held at 0.5 us
+* or less.
 let stop = $ramp + 1.2m
 set stop = "$&stop"
 let step_max = $ramp / 40
-if step_max > 1u
-  let step_max = 1u
+if step_max > 0.5u
+  let step_max = 0.5u
 end
 set step_max = "$&step_max"
 tran 0.1u $stop 0 $step_max

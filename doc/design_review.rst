@@ -43,8 +43,8 @@ signoff/lunagap.toml` of 2026-12-25; all figures are from the schematic.
        10 kHz, near the 100 nV/rtHz row, and a slower section breaks
        start-up at slow_cold.
      - blocks noise_10k
-     - Two rhigh and cap_cmim sections, last capacitor 30 pF.
-     - noise_10k 89.95 nV/rtHz at fast_hot and startup 724 us at slow_cold
+     - Two rhigh and cap_cmim sections, last capacitor 68 pF (section 5).
+     - noise_10k 78.76 nV/rtHz at fast_hot and startup 722 us at slow_cold
        (section 3)
    * - 4
      - Q3's base-current flicker through R3 was left out; at 0.86 Mohm it
@@ -164,14 +164,14 @@ The following runs back the figures above.
    * - Run
      - Figure
    * - `signoff sim signoff/lunagap.toml noise --corner fast_hot`
-     - noise_10k 89.95 nV/rtHz
+     - noise_10k 78.76 nV/rtHz
    * - `signoff sim signoff/lunagap.toml startup --corner slow_cold`
-     - settling 724 us (-40 C, 10 us ramp), 234 us (-40 C, 1 ms ramp),
-       505 us (125 C, 10 us ramp), 12 us (125 C, 1 ms ramp); VCE 0.80 V
-   * - `python3 -m lunagap.noise_contrib` on the tt noise run of the signoff
-       run (one summary point, 10 points a decade)
-     - 34.86 uVrms at tt: amplifier flicker 27.2, mirror flicker 13.4,
-       filter rhigh thermal 11.2, amplifier thermal 9.7, Q3 npn13G2
+     - settling 722 us (-40 C, 10 us ramp), 233 us (-40 C, 1 ms ramp),
+       506 us (125 C, 10 us ramp), 17 us (125 C, 1 ms ramp); VCE 0.80 V
+   * - `python3 -m lunagap.noise_contrib` on the tt run of `signoff sim
+       signoff/lunagap.toml noise` (one summary point, 10 points a decade)
+     - 34.00 uVrms at tt: amplifier flicker 27.3, mirror flicker 13.5,
+       amplifier thermal 9.9, filter rhigh thermal 7.6, Q3 npn13G2
        flicker 4.0, R1 rppd thermal 3.2, R2 and R3 rppd thermal 2.2 uVrms
    * - `signoff sim signoff/lunagap.toml trim --corner tt`
      - code 32 untrimmed 1.0352 V, range 115.9 mV, step 1.84 mV
@@ -210,8 +210,78 @@ The first cut departs from the plan in the following points.
        stage carries 18 uA, for the 1 kHz PSRR. The supply current is
        70.3 uA at tt.
    * - Filter
-     - The first capacitor is 236 pF (32 cap_cmim of 70 by 70 um) and the
-       second 30 pF, about 0.18 mm2 of MIM in all. The first section's
-       resistor is small (237 kohm) so the two poles lie close together
-       and the filter settles in 0.70 ms at slow_cold (bench/blocks run
-       outside CI). A smaller first capacitor has not been tried yet.
+     - The first section is 148 kohm with 280 pF (38 cap_cmim of 70 by
+       70 um) and the second 948 kohm with 68 pF (18 cap_cmim of 50 by
+       50 um), 0.23 mm2 of MIM in all. The large resistor stays in the
+       second section, so the two poles stay apart and the filter settles
+       in 0.70 ms at slow_cold (section 5).
+
+5. Filter sizing
+----------------
+
+The second resistor of the first cut set most of the 10 kHz density at
+fast_hot. The filters below were each run through the noise bench
+(`signoff sim signoff/lunagap.toml noise --corner tt,slow_cold,fast_hot`) and
+the filter block bench (bench/blocks/filter_block.sp, plain ngspice at the
+three corners), and the first cut, the chosen filter and the slower split also
+through `signoff sim signoff/lunagap.toml startup`. MIM area is the sum of the
+plate areas, and the settling time is the block bench's 1 % settling of a step
+at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 22 10 10 16
+
+   * - Filter (R1, C1, R2, C2 at tt)
+     - MIM (mm2)
+     - noise_10k tt / slow_cold / fast_hot (nV/rtHz)
+     - noise_integrated tt (uVrms)
+     - Settling slow_cold (ms)
+     - startup slow_cold / fast_hot (us)
+   * - First cut: 237 kohm, 32 plates of 70 um (235.7 pF), 1.896 Mohm,
+       8 plates of 50 um (30.2 pF)
+     - 0.177
+     - 48.06 / 31.17 / 89.95
+     - 34.88
+     - 0.70
+     - 724 / 361
+   * - Swapped: 237 kohm, 8 plates of 50 um (30.2 pF), 118.5 kohm,
+       32 plates of 70 um (235.6 pF)
+     - 0.177
+     - 50.72 / 28.67 / 101.34
+     - 34.28
+     - 0.66
+     - not run
+   * - Same area, split again: 190.6 kohm, 27 plates of 70 um
+       (198.9 pF), 1.067 Mohm, 16 plates of 50 um (60.2 pF)
+     - 0.172
+     - 38.37 / 22.66 / 84.30
+     - 34.24
+     - 0.70
+     - not run
+   * - Same area, slower: 216.7 kohm, 28 plates of 70 um (206.2 pF),
+       1.067 Mohm, 16 plates of 50 um (60.2 pF)
+     - 0.177
+     - 36.68 / 22.22 / 78.58
+     - 33.95
+     - 0.74
+     - 762 / not run
+   * - Chosen: 148.1 kohm, 38 plates of 70 um (279.8 pF), 948.0 kohm,
+       18 plates of 50 um (67.7 pF)
+     - 0.231
+     - 35.93 / 21.34 / 78.76
+     - 34.02
+     - 0.70
+     - 722 / 361
+
+With the small resistor and the large capacitor on the output side, R1
+charges both capacitors and the two poles merge into one slow pole. More of
+the core noise then passes at 10 kHz, and the swapped filter exceeded the
+100 nV/rtHz row at fast_hot. At fast_hot and 10 kHz the second resistor gave
+65.75 of the 89.95 nV/rtHz in the first cut and 42.41 of the 78.76 nV/rtHz
+in the chosen filter, where the rest is 65.85 nV/rtHz of core noise and
+8.33 nV/rtHz from R1 (a one-point .noise run of the noise deck at 10 kHz).
+Of the filters run, only those with more MIM area than the first cut met
+80 nV/rtHz at fast_hot within 0.70 ms of settling. The same area met it with
+0.74 ms of settling, which takes 40 us more of the start-up time at
+slow_cold.

@@ -134,3 +134,28 @@ gain is 1e3, a 100 kohm base resistor is in place, the sweeps run outward from
 `meas` refuses noise results, so the 10 kHz density was read as nothing. The
 noise deck takes it from the spectrum point at 10 kHz (20 points a decade from
 10 Hz) after checking that frequency.
+
+12. Swapped filter above the 10 kHz noise row
+---------------------------------------------
+
+The filter's 1.9 Mohm second resistor gave 65.75 of the 89.95 nV/rtHz at
+10 kHz at fast_hot, so the small resistor and the large capacitor were moved
+to the output side at the same MIM area (first section 237 kohm with 30.2 pF,
+second 118.5 kohm with 235.6 pF). The noise bench then gave 101.34 nV/rtHz at
+fast_hot. R1 charges both capacitors, so the two poles merge into one slow pole
+that passes more of the core noise. The large resistor stays in the second
+section, and R2 was halved with C2 more than doubled instead (design review,
+section 5).
+
+13. Start-up transient stopped at -40 C with the 1 ms ramp
+----------------------------------------------------------
+
+With the resized filter the start-up bench stopped with "timestep too small" on
+Q1 at slow_cold, -40 C and the 1 ms ramp, at 0.50 ms, near 1.5 V of supply,
+where the loop takes over from the start-up. Plain ngspice runs of the same deck
+also stopped there for three of five small changes to the filter (R1 0.4 %
+shorter, 0.4 % or 0.8 % longer, or one wire load 5 fF smaller), and passed for
+all six filters tried, the first cut among them, with the largest step at
+0.5 us instead of 1 us, each settling in 233 to 236 us. The deck now holds the
+step at 0.5 us or less.
+
