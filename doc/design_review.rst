@@ -210,11 +210,11 @@ The first cut departs from the plan in the following points.
        stage carries 18 uA, for the 1 kHz PSRR. The supply current is
        70.3 uA at tt.
    * - Filter
-     - The first section is 148 kohm with 280 pF (38 cap_cmim of 70 by
-       70 um) and the second 948 kohm with 68 pF (18 cap_cmim of 50 by
-       50 um), 0.23 mm2 of MIM in all. The large resistor stays in the
-       second section, so the two poles stay apart and the filter settles
-       in 0.70 ms at slow_cold (section 5).
+     - The first section is 217 kohm with 206 pF (28 cap_cmim of 70 by
+       70 um) and the second 1.07 Mohm with 60 pF (16 cap_cmim of 50 by
+       50 um), 0.18 mm2 of MIM in all, as in the first cut. The large
+       resistor stays in the second section, so the two poles stay apart
+       and the filter settles in 0.74 ms at slow_cold (section 5).
 
 5. Filter sizing
 ----------------
@@ -259,14 +259,14 @@ at slow_cold.
      - 34.24
      - 0.70
      - not run
-   * - Same area, slower: 216.7 kohm, 28 plates of 70 um (206.2 pF),
+   * - Chosen, same area and slower: 216.7 kohm, 28 plates of 70 um (206.2 pF),
        1.067 Mohm, 16 plates of 50 um (60.2 pF)
      - 0.177
      - 36.68 / 22.22 / 78.58
      - 33.95
      - 0.74
      - 762 / not run
-   * - Chosen: 148.1 kohm, 38 plates of 70 um (279.8 pF), 948.0 kohm,
+   * - Faster and larger: 148.1 kohm, 38 plates of 70 um (279.8 pF), 948.0 kohm,
        18 plates of 50 um (67.7 pF)
      - 0.231
      - 35.93 / 21.34 / 78.76
@@ -279,9 +279,10 @@ charges both capacitors and the two poles merge into one slow pole. More of
 the core noise then passes at 10 kHz, and the swapped filter exceeded the
 100 nV/rtHz row at fast_hot. At fast_hot and 10 kHz the second resistor gave
 65.75 of the 89.95 nV/rtHz in the first cut and 42.41 of the 78.76 nV/rtHz
-in the chosen filter, where the rest is 65.85 nV/rtHz of core noise and
+in the faster filter, where the rest is 65.85 nV/rtHz of core noise and
 8.33 nV/rtHz from R1 (a one-point .noise run of the noise deck at 10 kHz).
 Of the filters run, only those with more MIM area than the first cut met
-80 nV/rtHz at fast_hot within 0.70 ms of settling. The same area met it with
-0.74 ms of settling, which takes 40 us more of the start-up time at
-slow_cold.
+80 nV/rtHz at fast_hot within 0.70 ms of settling. The first cut's area met it
+with 0.74 ms of settling, which takes 40 us more of the start-up time at
+slow_cold (762 us against the 1000 us row). That filter was chosen, because
+the faster one needs 31 % more MIM area for the same noise.

@@ -144,8 +144,8 @@ to the output side at the same MIM area (first section 237 kohm with 30.2 pF,
 second 118.5 kohm with 235.6 pF). The noise bench then gave 101.34 nV/rtHz at
 fast_hot. R1 charges both capacitors, so the two poles merge into one slow pole
 that passes more of the core noise. The large resistor stays in the second
-section, and R2 was halved with C2 more than doubled instead (design review,
-section 5).
+section, and R2 was cut to 1.07 Mohm with C2 doubled at the same MIM area
+instead (design review, section 5).
 
 13. Start-up transient stopped at -40 C with the 1 ms ramp
 ----------------------------------------------------------

@@ -13,18 +13,19 @@
 * First section
 * ------------------------------------------------------------------------------
 
-* R1 is one segment of 148.1 kohm at tt (filter_block.sp). Its length puts the
-* first pole where the filter settles to 1 % in 0.70 ms at slow_cold
-* (filter_block.sp) and the 10 kHz density at fast_hot is 78.8 nV/rtHz
-* (noise.sp). The width is twice the minimum so that the 0.08 um the model
-* takes off the drawn width costs 8 % instead of 16 %.
-xr1     in     mid    vss  rhigh     w=1u   l=24.1u  b=3
+* R1 is one segment of 216.7 kohm at tt. With the capacitors below the filter
+* keeps the first cut's MIM area, settles to 1 % in 0.74 ms at slow_cold
+* (filter_block.sp) and gives 78.6 nV/rtHz at 10 kHz at fast_hot (noise.sp).
+* The faster split of the same area gave 84.3 nV/rtHz, and 80 nV/rtHz within
+* 0.70 ms needed 0.23 mm2 of MIM. The width is twice the minimum so that the
+* 0.08 um the model takes off the drawn width costs 8 % instead of 16 %.
+xr1     in     mid    vss  rhigh     w=1u   l=35.7u  b=3
 
-* C1 is 38 plates of 70 um by 70 um, 279.8 pF at tt (filter_block.sp). The
-* plate is inside the 7 to 75 um side range of the kit's capacitor models and
-* its 4900 um2 is under the 5625 um2 limit per MIM device of the layout rules
-* (section 6.11, rule MIM.g). C1 is about four times C2, so R1 loads the second
-* section little.
+* C1 is 28 plates of 70 um by 70 um, 206.2 pF at tt. The plate is inside the
+* 7 to 75 um side range of the kit's capacitor models and its 4900 um2 is
+* under the 5625 um2 limit per MIM device of the layout rules (section 6.11,
+* rule MIM.g). C1 is about 3.4 times C2, so R1 loads the second section little.
+
 xc1_0   mid    vss    cap_cmim  w=70u  l=70u
 xc1_1   mid    vss    cap_cmim  w=70u  l=70u
 xc1_2   mid    vss    cap_cmim  w=70u  l=70u
@@ -53,26 +54,15 @@ xc1_24  mid    vss    cap_cmim  w=70u  l=70u
 xc1_25  mid    vss    cap_cmim  w=70u  l=70u
 xc1_26  mid    vss    cap_cmim  w=70u  l=70u
 xc1_27  mid    vss    cap_cmim  w=70u  l=70u
-xc1_28  mid    vss    cap_cmim  w=70u  l=70u
-xc1_29  mid    vss    cap_cmim  w=70u  l=70u
-xc1_30  mid    vss    cap_cmim  w=70u  l=70u
-xc1_31  mid    vss    cap_cmim  w=70u  l=70u
-xc1_32  mid    vss    cap_cmim  w=70u  l=70u
-xc1_33  mid    vss    cap_cmim  w=70u  l=70u
-xc1_34  mid    vss    cap_cmim  w=70u  l=70u
-xc1_35  mid    vss    cap_cmim  w=70u  l=70u
-xc1_36  mid    vss    cap_cmim  w=70u  l=70u
-xc1_37  mid    vss    cap_cmim  w=70u  l=70u
 
 * ------------------------------------------------------------------------------
 * Second section
 * ------------------------------------------------------------------------------
 
-* R2 is eight units of 118.5 kohm (w=1u l=19.1u b=3, three bends fold each unit
-* into four legs), 948.0 kohm at tt (filter_block.sp). At a fixed time constant
-* its noise at 10 kHz falls as one over the square root of C2, so R2 is kept as
-* small as the settling allows. The filter's own density at 10 kHz is then
-* 43.5 nV/rtHz at fast_hot (filter_block.sp).
+* R2 is nine units of 118.5 kohm (w=1u l=19.1u b=3, three bends fold each unit
+* into four legs), 1.067 Mohm at tt. At a fixed time constant its noise at
+* 10 kHz falls as one over the square root of C2, so R2 is kept as small as
+* the settling allows.
 xr2_0   mid    r2_1   vss  rhigh     w=1u   l=19.1u  b=3
 xr2_1   r2_1   r2_2   vss  rhigh     w=1u   l=19.1u  b=3
 xr2_2   r2_2   r2_3   vss  rhigh     w=1u   l=19.1u  b=3
@@ -80,11 +70,10 @@ xr2_3   r2_3   r2_4   vss  rhigh     w=1u   l=19.1u  b=3
 xr2_4   r2_4   r2_5   vss  rhigh     w=1u   l=19.1u  b=3
 xr2_5   r2_5   r2_6   vss  rhigh     w=1u   l=19.1u  b=3
 xr2_6   r2_6   r2_7   vss  rhigh     w=1u   l=19.1u  b=3
-xr2_7   r2_7   out    vss  rhigh     w=1u   l=19.1u  b=3
+xr2_7   r2_7   r2_8   vss  rhigh     w=1u   l=19.1u  b=3
+xr2_8   r2_8   out    vss  rhigh     w=1u   l=19.1u  b=3
 
-* C2 is 18 plates of 50 um by 50 um, 67.7 pF at tt, for a kT/C of 7.8 uVrms.
-* The filter's own noise from 10 Hz to 100 kHz is 7.6 uVrms at tt
-* (filter_block.sp).
+* C2 is 16 plates of 50 um by 50 um, 60.2 pF at tt, for a kT/C of 8.3 uVrms.
 xc2_0   out    vss    cap_cmim  w=50u  l=50u
 xc2_1   out    vss    cap_cmim  w=50u  l=50u
 xc2_2   out    vss    cap_cmim  w=50u  l=50u
@@ -101,17 +90,15 @@ xc2_12  out    vss    cap_cmim  w=50u  l=50u
 xc2_13  out    vss    cap_cmim  w=50u  l=50u
 xc2_14  out    vss    cap_cmim  w=50u  l=50u
 xc2_15  out    vss    cap_cmim  w=50u  l=50u
-xc2_16  out    vss    cap_cmim  w=50u  l=50u
-xc2_17  out    vss    cap_cmim  w=50u  l=50u
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 
-* in from the selector about 100 um, mid across the C1 array about 450 um, out
-* across the C2 array to the pin about 350 um
+* in from the selector about 100 um, mid across the C1 array about 400 um, out
+* across the C2 array to the pin about 300 um
 cw_in   in     vss    10f
-cw_mid  mid    vss    45f
-cw_out  out    vss    35f
+cw_mid  mid    vss    40f
+cw_out  out    vss    30f
 
 .ends lunagap_filter

@@ -27,8 +27,8 @@ LEAF_REASON = [
 ]
 UPPER_REASON = [
     "w=4u l=0.45u on levels 1 to 5. The worst selected path is 4.77 kohm at",
-    "fast_hot (code 63 with its tap at 1.3 V, trim_block.sp), 3.4 % of the",
-    "filter's 141 kohm first resistor at that corner (filter_block.sp). At",
+    "fast_hot (code 63 with its tap at 1.3 V, trim_block.sp), 3.7 % of the",
+    "filter's 129 kohm first resistor at that corner (filter_block.sp). At",
     "slow_cold with vdd at 3.0 V it is 4.56 kohm. Leakage moves out by",
     "0.009 uV at most, at fast_hot (trim_block.sp).",
 ]
