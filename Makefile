@@ -8,8 +8,10 @@ TYP     := tc trim noise psrr supply startup loop
 TRIM    ?= auto
 JOBS    ?= 4
 QUIET   := amp ptat output
+CROSS   := ss_cold_3v6,ss_hot,ff_cold,ff_hot_3v0,ff_passive_wcs,ss_passive_bcs,tt_res_bcs_cap_wcs
+SHORTEST := startup loop psrr tc trim noise
 
-.PHONY: all tables blocks typ corners contributors rules test unit signoff pending clean
+.PHONY: all tables blocks typ corners contributors crossings rules test unit signoff pending clean
 
 all: typ
 
@@ -58,6 +60,15 @@ contributors:
 	  $(PYTHON) -m lunagap.corners --corners tt --quiet $$block --no-steps --jobs $(JOBS) \
 	    --out build/contributors/$$block --record tables/contributors_$$block.txt || exit 1; \
 	done
+
+# Rows named at typical alone print as missed at every other corner in signoff
+# sim, so the record keeps each figure beside the row that reads it.
+crossings:
+	@mkdir -p build
+	@{ echo "# written by make crossings, $$(date -u +%F): signoff sim bench/crossings.toml $(SHORTEST) --corner $(CROSS) --samples 0 (schematic)"; \
+	   echo "# rows named at tt alone (tc_typical, tc_stretch, tc_bow, noise_integrated, supply_current) print as missed at these corners by design"; \
+	   signoff sim bench/crossings.toml $(SHORTEST) --corner $(CROSS) --samples 0 -j $(JOBS) --out build/crossings; \
+	 } > tables/crossings.txt; status=$$?; cat tables/crossings.txt; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
