@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lunagap.toml
 TYP     := tc trim noise psrr supply startup loop
 
-.PHONY: all tables blocks typ test unit signoff pending clean
+.PHONY: all tables blocks typ layout test unit signoff pending clean
 
 all: typ
 
@@ -35,6 +35,16 @@ typ:
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 	$(PYTHON) -m lunagap.typ
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE   ?= python3
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/lunagap_core.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
