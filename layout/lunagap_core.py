@@ -10,7 +10,8 @@ import pya
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from lunagap.gen_blocks import Q2_UNITS, Q3_UNITS  # noqa: E402
+from lunagap.gen_blocks import (Q2_UNITS, Q3_UNITS, R1_UNITS, R2A_UNITS,  # noqa: E402
+                                R3_SEGMENT, R3_SEGMENTS, STRING_UNITS, UNIT)
 
 KIT = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 OUT = ROOT / "build" / "layout" / "lunagap_core.gds"
@@ -40,7 +41,7 @@ def rect(name, x1, y1, x2, y2):
 def wire(name, x1, y1, x2, y2, width=0.4):
     """Straight horizontal or vertical wire between two centre points."""
     half = width / 2
-    rect(name, x1 - half, y1 - half, x2 + half, y2 + half)
+    rect(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
 def via(x, y, low, high):
@@ -159,6 +160,120 @@ for y in (npn_bottom - 0.78, npn_top):
     ptap(npn_left, y, npn_bus["vss"] + 0.4, y + 0.78)
     via(npn_bus["vss"], y + 0.39, 1, 4)
 wire("Metal4", npn_bus["vss"], npn_bottom - 0.39, npn_bus["vss"], npn_top + 0.39, 0.5)
+
+# ------------------------------------------------------------------------------
+# Resistor arrays
+# ------------------------------------------------------------------------------
+# Each row is one serpentine of rppd units joined head to head on Metal1. A
+# chain runs through its rows in turn, left to right and back, and the rows are
+# joined on Metal3 tracks at the sides. Dummy units ring the array and have
+# their heads shorted.
+
+def rppd(card):
+    parameters = dict(item.split("=") for item in card.split()[1:])
+    cell = pcell("rppd", w=parameters["w"], l=parameters["l"], b=int(parameters["b"]))
+    return cell, float(parameters["w"].rstrip("u")), float(parameters["l"].rstrip("u"))
+
+
+def interleave(chains, width):
+    """Rows of each chain, the first chain spread evenly and symmetrically."""
+    counts = [-(-units // width) for _, units in chains]
+    total = sum(counts)
+    first = {round((k + 0.5) * total / counts[0] - 0.5) for k in range(counts[0])}
+    rows = {chains[0][0]: sorted(first)}
+    if len(chains) > 1:
+        rows[chains[1][0]] = [row for row in range(total) if row not in first]
+    return rows, total
+
+
+def resistor_array(card, chains, width, x0, y0, pitch_x, pitch_y, ring=1):
+    """Draw the array. Return the heads where each unit is entered and left, and
+    each chain's two ends led out to its side tracks on Metal3."""
+    cell, w, l = rppd(card)
+    rows, total = interleave(chains, width)
+    head = {"bottom": -0.28, "top": l + 0.28}
+    used, entries, exits, ends = set(), {}, {}, {}
+    for index, (name, units) in enumerate(chains):
+        entries[name], exits[name] = [], []
+        for chain_row, row in enumerate(rows[name]):
+            count = min(width, units - chain_row * width)
+            columns = range(1, count + 1) if chain_row % 2 == 0 else range(width, width - count, -1)
+            for unit, column in enumerate(columns):
+                x, y = x0 + column * pitch_x, y0 + (row + ring) * pitch_y
+                used.add((row + ring, column))
+                place(cell, x, y)
+                entry, exit_ = ("bottom", "top") if unit % 2 == 0 else ("top", "bottom")
+                entries[name].append((x + w / 2, y + head[entry]))
+                exits[name].append((x + w / 2, y + head[exit_]))
+                if unit > 0:
+                    rect("Metal1", x + w / 2, y + head[entry] - 0.15,
+                         exits[name][-2][0], y + head[entry] + 0.15)
+
+        # row ends to the side tracks, each chain on a track of its own
+        track = {0: x0 + (width + 1) * pitch_x + w + 1.0 + 0.8 * index,
+                 1: x0 - 1.0 - 0.8 * index}
+        sides = [track[row % 2] for row in range(len(rows[name]))]
+        for chain_row in range(len(rows[name]) - 1):
+            last = (chain_row + 1) * width - 1
+            for hx, hy in (exits[name][last], entries[name][last + 1]):
+                via(hx, hy, 1, 2)
+                wire("Metal2", hx, hy, sides[chain_row], hy)
+                via(sides[chain_row], hy, 2, 3)
+            wire("Metal3", sides[chain_row], exits[name][last][1],
+                 sides[chain_row], entries[name][last + 1][1])
+        ends[name] = []
+        for (hx, hy), side in ((entries[name][0], track[1]), (exits[name][-1], sides[-1])):
+            via(hx, hy, 1, 2)
+            wire("Metal2", hx, hy, side, hy)
+            via(side, hy, 2, 3)
+            ends[name].append((side, hy))
+
+    # dummy ring and the gaps of short rows
+    for row in range(total + 2 * ring):
+        for column in range(width + 2):
+            if (row, column) not in used:
+                x, y = x0 + column * pitch_x, y0 + row * pitch_y
+                place(cell, x, y)
+                rect("Metal1", x + 0.02, y - 0.43, x + w - 0.02, y + l + 0.43)
+    return entries, exits, ends
+
+
+r_x0, r_y0 = 80.0, -4.0
+r_entries, r_exits, r_ends = resistor_array(
+    UNIT, [("r1", R1_UNITS), ("r2", R2A_UNITS + STRING_UNITS)], 16, r_x0, r_y0, 2.9, 2.4)
+for tap in range(STRING_UNITS):
+    pin(f"tap{tap}", "Metal1", *r_entries["r2"][R2A_UNITS + tap], size=0.3)
+pin("top", "Metal1", *r_exits["r2"][-1], size=0.3)
+
+_, _, r3_ends = resistor_array(R3_SEGMENT, [("r3", R3_SEGMENTS)], R3_SEGMENTS,
+                               58.0, -2.0, 1.4, 0.0, ring=0)
+
+# ------------------------------------------------------------------------------
+# Wiring between the arrays
+# ------------------------------------------------------------------------------
+# Metal5 runs across in channels below and above the arrays, Metal3 and Metal4
+# run up and down.
+
+CHANNEL = {"e2": -8.0, "x": -9.0, "b3": -10.0}
+for net, y in CHANNEL.items():
+    wire("Metal4", npn_bus[net], track_y(0, net), npn_bus[net], y, 0.5)
+    via(npn_bus[net], y, 4, 5)
+for net, (x, y) in (("e2", r_ends["r1"][0]), ("x", r_ends["r2"][0]), ("x", r3_ends["r3"][0]),
+                    ("b3", r3_ends["r3"][1])):
+    wire("Metal3", x, y, x, CHANNEL[net])
+    via(x, CHANNEL[net], 3, 5)
+wire("Metal5", npn_bus["e2"], CHANNEL["e2"], r_ends["r1"][0][0], CHANNEL["e2"], 0.5)
+wire("Metal5", npn_bus["x"], CHANNEL["x"], r_ends["r2"][0][0], CHANNEL["x"], 0.5)
+wire("Metal5", npn_bus["b3"], CHANNEL["b3"], r3_ends["r3"][1][0], CHANNEL["b3"], 0.5)
+
+# R1 to vss over the top of the arrays
+vss_y = r_y0 + 60.0
+x, y = r_ends["r1"][1]
+wire("Metal3", x, y, x, vss_y)
+via(x, vss_y, 3, 5)
+wire("Metal5", npn_bus["vss"], vss_y, x, vss_y, 0.5)
+via(npn_bus["vss"], vss_y, 4, 5)
+wire("Metal4", npn_bus["vss"], npn_top, npn_bus["vss"], vss_y, 0.5)
 
 # ------------------------------------------------------------------------------
 # Ports
