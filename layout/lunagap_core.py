@@ -241,12 +241,120 @@ def resistor_array(card, chains, width, x0, y0, pitch_x, pitch_y, ring=1):
 r_x0, r_y0 = 80.0, -4.0
 r_entries, r_exits, r_ends = resistor_array(
     UNIT, [("r1", R1_UNITS), ("r2", R2A_UNITS + STRING_UNITS)], 16, r_x0, r_y0, 2.9, 2.4)
-for tap in range(STRING_UNITS):
-    pin(f"tap{tap}", "Metal1", *r_entries["r2"][R2A_UNITS + tap], size=0.3)
-pin("top", "Metal1", *r_exits["r2"][-1], size=0.3)
 
 _, _, r3_ends = resistor_array(R3_SEGMENT, [("r3", R3_SEGMENTS)], R3_SEGMENTS,
                                58.0, -2.0, 1.4, 0.0, ring=0)
+
+# ------------------------------------------------------------------------------
+# Mirror, cascodes and cascode bias
+# ------------------------------------------------------------------------------
+# The mirror units and their cascodes form two rows, each cascode above its
+# mirror unit with its source strip over the mirror unit's drain strip. A
+# dummy column with every terminal on vdd closes each end of the rows.
+
+def mos(model, w, l, x, y, gate):
+    """Place an sg13_hv transistor with a gate pad on the given side; return
+    the centres of its left and right strips and of its gate strip."""
+    place(pcell(model, w=f"{w}u", l=f"{l}u", ng=1), x, y)
+    left, right = x + 0.15, x + l + 0.53
+    for strip in (left, right):
+        rect("Metal1", strip - 0.18, y, strip + 0.18, y + w)
+    # one contact row 0.9 um from Activ
+    pad = y - 0.98 if gate == "bottom" else y + w + 0.98
+    rect("GatPoly", x + 0.34, pad - 0.23, x + l + 0.34, pad + 0.23)
+    rect("GatPoly", x + 0.34, pad, x + l + 0.34, y + w / 2)
+    contact = x + 0.59
+    while contact <= x + l + 0.1:
+        rect("Cont", contact - 0.08, pad - 0.08, contact + 0.08, pad + 0.08)
+        contact += 0.5
+    rect("Metal1", x + 0.34, pad - 0.27, x + l + 0.34, pad + 0.27)
+    return left, right, pad
+
+
+def strap(x, y1, y2, to):
+    """Metal2 over a source or drain strip, from its vias to the height to."""
+    y = y1 + 0.5
+    while y < y2 - 0.3:
+        via(x, y, 1, 2)
+        y += 1.5
+    wire("Metal2", x, min(y1 + 0.5, to), x, max(y2 - 0.5, to))
+
+
+MIRROR = ["dummy", "o1", "o2", "c1", "c2", "o3", "o4", "dummy"]
+DRAIN_NET = {"c1": "c1", "c2": "c2", "o1": "top", "o2": "top", "o3": "top", "o4": "top"}
+m_x0, m_y0, m_pitch = 0.0, 64.0, 12.0
+cas_y = m_y0 + 11.3
+vdd_y = m_y0 - 3.0
+pgate_y = m_y0 - 1.8
+pcas_y = cas_y + 11.8
+tie_y = pcas_y + 1.4
+OUT_Y = {"top": tie_y + 2.0, "c2": tie_y + 3.0, "c1": tie_y + 4.0}
+
+for index, name in enumerate(MIRROR):
+    x = m_x0 + index * m_pitch
+    source, drain, gate = mos("pmosHV", 10, 10, x, m_y0, "bottom")
+    _, cas_drain, cas_gate = mos("pmosHV", 10, 2, x + 10.38, cas_y, "top")
+    rect("Metal1", drain - 0.18, m_y0 + 10, drain + 0.18, cas_y)
+    strap(source, m_y0, m_y0 + 10, vdd_y)
+    if name == "dummy":
+        rect("Metal1", source - 0.18, gate - 0.27, drain + 0.18, m_y0)
+        rect("Metal1", drain - 0.18, cas_y + 10, cas_drain + 0.18, cas_gate + 0.27)
+        continue
+    wire("Metal1", x + 5.34, gate, x + 5.34, pgate_y)
+    wire("Metal1", x + 11.72, cas_gate, x + 11.72, pcas_y)
+    strap(cas_drain, cas_y, cas_y + 10, OUT_Y[DRAIN_NET[name]])
+    via(cas_drain, OUT_Y[DRAIN_NET[name]], 2, 3)
+
+# cascode bias: xm_b under xm_cb in the well, xn_s under xn_b beside it
+b_x = m_x0 + len(MIRROR) * m_pitch + 2.0
+n_x = b_x + 15.0
+source, nbc_drain, gate = mos("pmosHV", 2, 4, b_x, m_y0, "bottom")
+wire("Metal1", b_x + 2.34, gate, b_x + 2.34, pgate_y)
+strap(source, m_y0, m_y0 + 2, vdd_y)
+source, pcas_drain, gate = mos("pmosHV", 2, 10, b_x, cas_y, "top")
+strap(source, cas_y, cas_y + 2, vdd_y)
+rect("Metal1", pcas_drain - 0.18, cas_y + 2, pcas_drain + 0.18, gate + 0.27)
+rect("Metal1", b_x + 10.0, gate - 0.27, pcas_drain + 0.18, gate + 0.27)
+wire("Metal1", b_x + 5.34, gate, b_x + 5.34, pcas_y)
+pcas_source, vss_s, nbc_gate = mos("nmosHV", 2, 10, n_x, m_y0, "top")
+nbc_source, vss_b, _ = mos("nmosHV", 2, 10, n_x, m_y0 + 5.96, "bottom")
+rect("Metal1", nbc_source - 0.18, nbc_gate - 0.27, n_x + 10.34, m_y0 + 5.25)
+rect("Metal1", nbc_source - 0.18, m_y0 + 5.0, nbc_source + 0.18, m_y0 + 5.96)
+
+# pgate and pcas buses; nbc and the pcas branch on Metal3
+wire("Metal1", m_x0 + m_pitch + 5.34, pgate_y, b_x + 2.34, pgate_y)
+wire("Metal1", m_x0 + m_pitch + 11.72, pcas_y, b_x + 5.34, pcas_y)
+for x, y in ((nbc_drain, m_y0 + 1.0), (nbc_source, m_y0 + 7.46)):
+    via(x, y, 1, 2)
+wire("Metal2", nbc_drain, m_y0 + 1.0, nbc_drain, m_y0 + 7.46)
+wire("Metal2", nbc_drain, m_y0 + 7.46, nbc_source, m_y0 + 7.46)
+via(b_x + 5.34, pcas_y, 1, 3)
+via(pcas_source, m_y0 + 1.0, 1, 3)
+wire("Metal3", b_x + 5.34, pcas_y, b_x + 5.34, m_y0 + 1.0)
+wire("Metal3", b_x + 5.34, m_y0 + 1.0, pcas_source, m_y0 + 1.0)
+
+# output buses across the cascode row
+for net, y in OUT_Y.items():
+    wire("Metal3", m_x0, y, r_ends["r2"][1][0] + 0.5, y)
+
+# well, thick oxide, well tie on vdd and substrate ties on vss beside the NMOS
+# The upper tie reaches the vdd rail only at its left end, so the cascode
+# drains can cross it on Metal2.
+well_right = b_x + 12.0
+rect("NWell", m_x0 - 2.8, vdd_y - 1.2, well_right, tie_y + 1.2)
+rect("ThickGateOx", m_x0 - 3.0, vdd_y - 1.4, well_right + 0.2, tie_y + 1.4)
+rect("ThickGateOx", n_x - 0.6, m_y0 - 1.6, n_x + 13.0, m_y0 + 9.6)
+for y in (vdd_y, tie_y):
+    place(pcell("ntap1", w=f"{well_right - m_x0 + 0.6:.2f}u", l="1u"), m_x0 - 1.6, y - 0.5)
+    via(m_x0 - 1.2, y, 1, 2)
+wire("Metal2", m_x0 - 1.2, vdd_y, well_right - 1.0, vdd_y, 0.6)
+wire("Metal2", m_x0 - 1.2, vdd_y, m_x0 - 1.2, tie_y, 0.6)
+for x in range(int(m_x0), int(well_right - 2), 2):
+    via(x + 0.5, vdd_y, 1, 2)
+ptap(n_x + 11.6, m_y0 - 1.0, n_x + 12.6, m_y0 + 9.0)
+for y in (m_y0 + 1.0, m_y0 + 6.96):
+    wire("Metal1", vss_s, y, n_x + 12.1, y)
+
 
 # ------------------------------------------------------------------------------
 # Wiring between the arrays
@@ -267,7 +375,7 @@ wire("Metal5", npn_bus["x"], CHANNEL["x"], r_ends["r2"][0][0], CHANNEL["x"], 0.5
 wire("Metal5", npn_bus["b3"], CHANNEL["b3"], r3_ends["r3"][1][0], CHANNEL["b3"], 0.5)
 
 # R1 to vss over the top of the arrays
-vss_y = r_y0 + 60.0
+vss_y = m_y0 - 8.0
 x, y = r_ends["r1"][1]
 wire("Metal3", x, y, x, vss_y)
 via(x, vss_y, 3, 5)
@@ -275,12 +383,36 @@ wire("Metal5", npn_bus["vss"], vss_y, x, vss_y, 0.5)
 via(npn_bus["vss"], vss_y, 4, 5)
 wire("Metal4", npn_bus["vss"], npn_top, npn_bus["vss"], vss_y, 0.5)
 
+# NMOS ties down to the same rail
+via(n_x + 12.1, m_y0 + 4.0, 1, 4)
+wire("Metal4", n_x + 12.1, m_y0 + 4.0, n_x + 12.1, vss_y, 0.5)
+via(n_x + 12.1, vss_y, 4, 5)
+wire("Metal5", x, vss_y, n_x + 12.1, vss_y, 0.5)
+
+# collectors of Q1 and Q2 up to the cascode drains
+for net in ("c1", "c2"):
+    wire("Metal4", npn_bus[net], track_y(len(npn_map) - 1, net), npn_bus[net], OUT_Y[net], 0.5)
+    via(npn_bus[net], OUT_Y[net], 3, 4)
+
+# string top up to the output cascodes
+x, y = r_ends["r2"][1]
+wire("Metal3", x, y, x, vss_y - 2.0)
+via(x, vss_y - 2.0, 3, 4)
+wire("Metal4", x, vss_y - 2.0, x, OUT_Y["top"], 0.5)
+via(x, OUT_Y["top"], 3, 4)
+
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
-for net in ("vss", "c1", "c2"):
-    pin(net, "Metal4", npn_bus[net], track_y(0, net))
+pin("vdd", "Metal2", m_x0, vdd_y)
+pin("vss", "Metal5", npn_bus["vss"], vss_y)
+pin("pgate", "Metal1", m_x0 + m_pitch + 5.34, pgate_y)
+pin("pcas", "Metal1", m_x0 + m_pitch + 11.72, pcas_y)
+for net in ("c1", "c2", "top"):
+    pin(net, "Metal3", m_x0, OUT_Y[net])
+for tap in range(STRING_UNITS):
+    pin(f"tap{tap}", "Metal1", *r_entries["r2"][R2A_UNITS + tap], size=0.3)
 
 OUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUT))
