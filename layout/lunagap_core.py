@@ -93,7 +93,7 @@ npn.copy_tree(library.cell("npn13G2"))
 assert Q2_UNITS == 8, "the 3 by 3 array holds Q1 and eight Q2 units"
 NPN_PITCH_X = 6.3
 NPN_PITCH_Y = 6.71
-NPN_NETS = ["vss", "c1", "c2", "e2", "x", "b3"]
+NPN_NETS = ["c1", "vss", "c2", "e2", "x", "b3"]
 q3_columns = (Q3_UNITS + 1) // 2
 npn_columns = 6 + q3_columns
 npn_map = [["d"] * npn_columns for _ in range(5)]
@@ -112,6 +112,16 @@ def track_y(row, net):
     return row * NPN_PITCH_Y - 2.75 + 1.1 * NPN_NETS.index(net)
 
 
+tracks = {}
+
+
+def stub(x, y, row, net):
+    """Metal2 from a terminal at x, y to the row's Metal3 track of its net."""
+    wire("Metal2", x, y, x, track_y(row, net))
+    via(x, track_y(row, net), 2, 3)
+    tracks[row, net] = min(x, tracks.get((row, net), x))
+
+
 def npn_unit(kind, row, column):
     x, y = column * NPN_PITCH_X, row * NPN_PITCH_Y
     place(npn, x, y)
@@ -127,31 +137,29 @@ def npn_unit(kind, row, column):
     else:
         rect("Metal1", x - 1.8, y - 1.26, x - 0.8, y - 1.02)
         via(x - 1.6, y - 1.14, 1, 2)
-        wire("Metal2", x - 1.6, y - 1.14, x - 1.6, track_y(row, base))
-        via(x - 1.6, track_y(row, base), 2, 3)
+        stub(x - 1.6, y - 1.14, row, base)
     via(x + 1.6, y + 1.13, 1, 2)
-    wire("Metal2", x + 1.6, y + 1.13, x + 1.6, track_y(row, collector))
-    via(x + 1.6, track_y(row, collector), 2, 3)
+    stub(x + 1.6, y + 1.13, row, collector)
 
     # emitter, on Metal2 in the kit cell
     if kind != "d":
-        wire("Metal2", x, y, x, track_y(row, emitter))
-        via(x, track_y(row, emitter), 2, 3)
+        stub(x, y, row, emitter)
 
 
 for row, kinds in enumerate(npn_map):
     for column, kind in enumerate(kinds):
         npn_unit(kind, row, column)
 
-# one Metal3 track a net in every row, joined by Metal4 buses on the right
+# Metal3 tracks from the leftmost terminal of their net to Metal4 buses on the right
 npn_left = -NPN_PITCH_X / 2
 npn_right = (npn_columns - 0.5) * NPN_PITCH_X
 npn_bus = {net: npn_right + 1.0 + 1.0 * index for index, net in enumerate(NPN_NETS)}
+for (row, net), x in tracks.items():
+    wire("Metal3", x, track_y(row, net), npn_bus[net], track_y(row, net), 0.5)
+    via(npn_bus[net], track_y(row, net), 3, 4)
 for net, bus_x in npn_bus.items():
-    for row in range(len(npn_map)):
-        wire("Metal3", npn_left, track_y(row, net), bus_x, track_y(row, net), 0.5)
-        via(bus_x, track_y(row, net), 3, 4)
-    wire("Metal4", bus_x, track_y(0, net), bus_x, track_y(len(npn_map) - 1, net), 0.5)
+    rows = [row for row, name in tracks if name == net]
+    wire("Metal4", bus_x, track_y(min(rows), net), bus_x, track_y(max(rows), net), 0.5)
 
 # substrate ties above and below, on vss
 npn_bottom = -3.13 - 1.0
@@ -228,13 +236,21 @@ def resistor_array(card, chains, width, x0, y0, pitch_x, pitch_y, ring=1):
             via(side, hy, 2, 3)
             ends[name].append((side, hy))
 
-    # dummy ring and the gaps of short rows
-    for row in range(total + 2 * ring):
-        for column in range(width + 2):
-            if (row, column) not in used:
-                x, y = x0 + column * pitch_x, y0 + row * pitch_y
-                place(cell, x, y)
-                rect("Metal1", x + 0.02, y - 0.43, x + w - 0.02, y + l + 0.43)
+    # Dummies: heads shorted, joined to their dummy neighbours, and tied to the
+    # substrate through a ptap1 under the first of each group in the bottom row.
+    dummies = {(row, column) for row in range(total + 2 * ring)
+               for column in range(width + 2)} - used
+    for row, column in dummies:
+        x, y = x0 + column * pitch_x, y0 + row * pitch_y
+        place(cell, x, y)
+        rect("Metal1", x + 0.02, y - 0.43, x + w - 0.02, y + l + 0.43)
+        if (row, column + 1) in dummies:
+            rect("Metal1", x + w / 2, y - 0.43, x + pitch_x + w / 2, y + l + 0.43)
+        if (row + 1, column) in dummies:
+            rect("Metal1", x + 0.02, y + l / 2, x + w - 0.02, y + pitch_y + l / 2)
+        if row == 0 and (row, column - 1) not in dummies:
+            ptap(x + w / 2 - 0.39, y - 1.8, x + w / 2 + 0.39, y - 1.02)
+            rect("Metal1", x + w / 2 - 0.2, y - 1.6, x + w / 2 + 0.2, y - 0.43)
     return entries, exits, ends
 
 
@@ -289,6 +305,7 @@ pgate_y = m_y0 - 1.8
 pcas_y = cas_y + 11.8
 tie_y = pcas_y + 1.4
 OUT_Y = {"top": tie_y + 2.0, "c2": tie_y + 3.0, "c1": tie_y + 4.0}
+out_x = {"c1": [npn_bus["c1"]], "c2": [npn_bus["c2"]], "top": [r_ends["r2"][1][0]]}
 
 for index, name in enumerate(MIRROR):
     x = m_x0 + index * m_pitch
@@ -302,6 +319,7 @@ for index, name in enumerate(MIRROR):
         continue
     wire("Metal1", x + 5.34, gate, x + 5.34, pgate_y)
     wire("Metal1", x + 11.72, cas_gate, x + 11.72, pcas_y)
+    out_x[DRAIN_NET[name]].append(cas_drain)
     strap(cas_drain, cas_y, cas_y + 10, OUT_Y[DRAIN_NET[name]])
     via(cas_drain, OUT_Y[DRAIN_NET[name]], 2, 3)
 
@@ -335,7 +353,7 @@ wire("Metal3", b_x + 5.34, m_y0 + 1.0, pcas_source, m_y0 + 1.0)
 
 # output buses across the cascode row
 for net, y in OUT_Y.items():
-    wire("Metal3", m_x0, y, r_ends["r2"][1][0] + 0.5, y)
+    wire("Metal3", min(out_x[net]), y, max(out_x[net]), y)
 
 # well, thick oxide, well tie on vdd and substrate ties on vss beside the NMOS
 # The upper tie reaches the vdd rail only at its left end, so the cascode
@@ -364,7 +382,7 @@ for y in (m_y0 + 1.0, m_y0 + 6.96):
 
 CHANNEL = {"e2": -8.0, "x": -9.0, "b3": -10.0}
 for net, y in CHANNEL.items():
-    wire("Metal4", npn_bus[net], track_y(0, net), npn_bus[net], y, 0.5)
+    wire("Metal4", npn_bus[net], track_y(1, net), npn_bus[net], y, 0.5)
     via(npn_bus[net], y, 4, 5)
 for net, (x, y) in (("e2", r_ends["r1"][0]), ("x", r_ends["r2"][0]), ("x", r3_ends["r3"][0]),
                     ("b3", r3_ends["r3"][1])):
@@ -391,7 +409,7 @@ wire("Metal5", x, vss_y, n_x + 12.1, vss_y, 0.5)
 
 # collectors of Q1 and Q2 up to the cascode drains
 for net in ("c1", "c2"):
-    wire("Metal4", npn_bus[net], track_y(len(npn_map) - 1, net), npn_bus[net], OUT_Y[net], 0.5)
+    wire("Metal4", npn_bus[net], track_y(1, net), npn_bus[net], OUT_Y[net], 0.5)
     via(npn_bus[net], OUT_Y[net], 3, 4)
 
 # string top up to the output cascodes
@@ -410,7 +428,7 @@ pin("vss", "Metal5", npn_bus["vss"], vss_y)
 pin("pgate", "Metal1", m_x0 + m_pitch + 5.34, pgate_y)
 pin("pcas", "Metal1", m_x0 + m_pitch + 11.72, pcas_y)
 for net in ("c1", "c2", "top"):
-    pin(net, "Metal3", m_x0, OUT_Y[net])
+    pin(net, "Metal3", min(out_x[net]), OUT_Y[net])
 for tap in range(STRING_UNITS):
     pin(f"tap{tap}", "Metal1", *r_entries["r2"][R2A_UNITS + tap], size=0.3)
 
