@@ -4,9 +4,10 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/lunagap.toml
+CORE    := signoff/lunagap_core.toml
 TYP     := tc trim noise psrr supply startup loop
 
-.PHONY: all tables blocks typ layout test unit signoff pending clean
+.PHONY: all tables blocks typ layout layout-png test unit signoff pending clean
 
 all: typ
 
@@ -46,6 +47,9 @@ PYTHON_EXE   ?= python3
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/lunagap_core.py
 
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/picture.py
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -55,8 +59,9 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run $(CORE)
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -203,8 +203,15 @@ def resistor_array(card, chains, width, x0, y0, pitch_x, pitch_y, ring=1):
     used, entries, exits, ends = set(), {}, {}, {}
     for index, (name, units) in enumerate(chains):
         entries[name], exits[name] = [], []
+
+        # units shared evenly by the rows, the longer rows in the middle
+        row_count = len(rows[name])
+        short, extra = divmod(units, row_count)
+        middle = sorted(range(row_count), key=lambda chain_row: abs(chain_row - (row_count - 1) / 2))
+        counts = [short + (chain_row in middle[:extra]) for chain_row in range(row_count)]
+        firsts = [sum(counts[:chain_row]) for chain_row in range(row_count)]
         for chain_row, row in enumerate(rows[name]):
-            count = min(width, units - chain_row * width)
+            count = counts[chain_row]
             columns = range(1, count + 1) if chain_row % 2 == 0 else range(width, width - count, -1)
             for unit, column in enumerate(columns):
                 x, y = x0 + column * pitch_x, y0 + (row + ring) * pitch_y
@@ -222,7 +229,7 @@ def resistor_array(card, chains, width, x0, y0, pitch_x, pitch_y, ring=1):
                  1: x0 - 1.0 - 0.8 * index}
         sides = [track[row % 2] for row in range(len(rows[name]))]
         for chain_row in range(len(rows[name]) - 1):
-            last = (chain_row + 1) * width - 1
+            last = firsts[chain_row + 1] - 1
             for hx, hy in (exits[name][last], entries[name][last + 1]):
                 via(hx, hy, 1, 2)
                 wire("Metal2", hx, hy, sides[chain_row], hy)
@@ -254,11 +261,11 @@ def resistor_array(card, chains, width, x0, y0, pitch_x, pitch_y, ring=1):
     return entries, exits, ends
 
 
-r_x0, r_y0 = 80.0, -4.0
-r_entries, r_exits, r_ends = resistor_array(
-    UNIT, [("r1", R1_UNITS), ("r2", R2A_UNITS + STRING_UNITS)], 16, r_x0, r_y0, 2.9, 2.4)
+array_x, array_y = 80.0, -4.0
+array_entries, _, array_ends = resistor_array(
+    UNIT, [("r1", R1_UNITS), ("r2", R2A_UNITS + STRING_UNITS)], 16, array_x, array_y, 2.9, 2.4)
 
-_, _, r3_ends = resistor_array(R3_SEGMENT, [("r3", R3_SEGMENTS)], R3_SEGMENTS,
+_, _, r3_array_ends = resistor_array(R3_SEGMENT, [("r3", R3_SEGMENTS)], R3_SEGMENTS,
                                58.0, -2.0, 1.4, 0.0, ring=0)
 
 # ------------------------------------------------------------------------------
@@ -298,81 +305,85 @@ def strap(x, y1, y2, to):
 
 MIRROR = ["dummy", "o1", "o2", "c1", "c2", "o3", "o4", "dummy"]
 DRAIN_NET = {"c1": "c1", "c2": "c2", "o1": "top", "o2": "top", "o3": "top", "o4": "top"}
-m_x0, m_y0, m_pitch = 0.0, 64.0, 12.0
-cas_y = m_y0 + 11.3
-vdd_y = m_y0 - 3.0
-pgate_y = m_y0 - 1.8
-pcas_y = cas_y + 11.8
+mirror_x, mirror_y, mirror_pitch = 0.0, 64.0, 12.0
+cascode_y = mirror_y + 11.3
+vdd_y = mirror_y - 3.0
+pgate_y = mirror_y - 1.8
+pcas_y = cascode_y + 11.8
 tie_y = pcas_y + 1.4
 OUT_Y = {"top": tie_y + 2.0, "c2": tie_y + 3.0, "c1": tie_y + 4.0}
-out_x = {"c1": [npn_bus["c1"]], "c2": [npn_bus["c2"]], "top": [r_ends["r2"][1][0]]}
+out_x = {"c1": [npn_bus["c1"]], "c2": [npn_bus["c2"]], "top": [array_ends["r2"][1][0]]}
 
 for index, name in enumerate(MIRROR):
-    x = m_x0 + index * m_pitch
-    source, drain, gate = mos("pmosHV", 10, 10, x, m_y0, "bottom")
-    _, cas_drain, cas_gate = mos("pmosHV", 10, 2, x + 10.38, cas_y, "top")
-    rect("Metal1", drain - 0.18, m_y0 + 10, drain + 0.18, cas_y)
-    strap(source, m_y0, m_y0 + 10, vdd_y)
+    x = mirror_x + index * mirror_pitch
+    source, drain, gate = mos("pmosHV", 10, 10, x, mirror_y, "bottom")
+    _, cascode_drain, cascode_gate = mos("pmosHV", 10, 2, x + 10.38, cascode_y, "top")
+    rect("Metal1", drain - 0.18, mirror_y + 10, drain + 0.18, cascode_y)
+    strap(source, mirror_y, mirror_y + 10, vdd_y)
     if name == "dummy":
-        rect("Metal1", source - 0.18, gate - 0.27, drain + 0.18, m_y0)
-        rect("Metal1", drain - 0.18, cas_y + 10, cas_drain + 0.18, cas_gate + 0.27)
+        rect("Metal1", source - 0.18, gate - 0.27, drain + 0.18, mirror_y)
+        rect("Metal1", drain - 0.18, cascode_y + 10, cascode_drain + 0.18, cascode_gate + 0.27)
         continue
     wire("Metal1", x + 5.34, gate, x + 5.34, pgate_y)
-    wire("Metal1", x + 11.72, cas_gate, x + 11.72, pcas_y)
-    out_x[DRAIN_NET[name]].append(cas_drain)
-    strap(cas_drain, cas_y, cas_y + 10, OUT_Y[DRAIN_NET[name]])
-    via(cas_drain, OUT_Y[DRAIN_NET[name]], 2, 3)
+    wire("Metal1", x + 11.72, cascode_gate, x + 11.72, pcas_y)
+    out_x[DRAIN_NET[name]].append(cascode_drain)
+    strap(cascode_drain, cascode_y, cascode_y + 10, OUT_Y[DRAIN_NET[name]])
+    via(cascode_drain, OUT_Y[DRAIN_NET[name]], 2, 3)
 
-# cascode bias: xm_b under xm_cb in the well, xn_s under xn_b beside it
-b_x = m_x0 + len(MIRROR) * m_pitch + 2.0
-n_x = b_x + 15.0
-source, nbc_drain, gate = mos("pmosHV", 2, 4, b_x, m_y0, "bottom")
-wire("Metal1", b_x + 2.34, gate, b_x + 2.34, pgate_y)
-strap(source, m_y0, m_y0 + 2, vdd_y)
-source, pcas_drain, gate = mos("pmosHV", 2, 10, b_x, cas_y, "top")
-strap(source, cas_y, cas_y + 2, vdd_y)
-rect("Metal1", pcas_drain - 0.18, cas_y + 2, pcas_drain + 0.18, gate + 0.27)
-rect("Metal1", b_x + 10.0, gate - 0.27, pcas_drain + 0.18, gate + 0.27)
-wire("Metal1", b_x + 5.34, gate, b_x + 5.34, pcas_y)
-pcas_source, vss_s, nbc_gate = mos("nmosHV", 2, 10, n_x, m_y0, "top")
-nbc_source, vss_b, _ = mos("nmosHV", 2, 10, n_x, m_y0 + 5.96, "bottom")
-rect("Metal1", nbc_source - 0.18, nbc_gate - 0.27, n_x + 10.34, m_y0 + 5.25)
-rect("Metal1", nbc_source - 0.18, m_y0 + 5.0, nbc_source + 0.18, m_y0 + 5.96)
+# cascode bias, xm_b under xm_cb in the well
+bias_x = mirror_x + len(MIRROR) * mirror_pitch + 2.0
+nmos_x = bias_x + 15.0
+xm_b_source, xm_b_drain, gate = mos("pmosHV", 2, 4, bias_x, mirror_y, "bottom")
+wire("Metal1", bias_x + 2.34, gate, bias_x + 2.34, pgate_y)
+strap(xm_b_source, mirror_y, mirror_y + 2, vdd_y)
+xm_cb_source, xm_cb_drain, gate = mos("pmosHV", 2, 10, bias_x, cascode_y, "top")
+strap(xm_cb_source, cascode_y, cascode_y + 2, vdd_y)
+rect("Metal1", xm_cb_drain - 0.18, cascode_y + 2, xm_cb_drain + 0.18, gate + 0.27)
+rect("Metal1", bias_x + 10.0, gate - 0.27, xm_cb_drain + 0.18, gate + 0.27)
+wire("Metal1", bias_x + 5.34, gate, bias_x + 5.34, pcas_y)
 
-# pgate and pcas buses; nbc and the pcas branch on Metal3
-wire("Metal1", m_x0 + m_pitch + 5.34, pgate_y, b_x + 2.34, pgate_y)
-wire("Metal1", m_x0 + m_pitch + 11.72, pcas_y, b_x + 5.34, pcas_y)
-for x, y in ((nbc_drain, m_y0 + 1.0), (nbc_source, m_y0 + 7.46)):
+# xn_s and xn_b share one gate strip between them
+xn_s_drain, xn_s_source, gate = mos("nmosHV", 2, 10, nmos_x, mirror_y, "top")
+xn_b_drain, _, _ = mos("nmosHV", 2, 10, nmos_x, mirror_y + 5.96, "bottom")
+rect("Metal1", xn_b_drain - 0.18, gate - 0.27, nmos_x + 10.34, mirror_y + 5.25)
+rect("Metal1", xn_b_drain - 0.18, mirror_y + 5.0, xn_b_drain + 0.18, mirror_y + 5.96)
+
+# pgate and pcas buses
+wire("Metal1", mirror_x + mirror_pitch + 5.34, pgate_y, bias_x + 2.34, pgate_y)
+wire("Metal1", mirror_x + mirror_pitch + 11.72, pcas_y, bias_x + 5.34, pcas_y)
+
+# nbc on Metal2, pcas down to xn_s on Metal3
+for x, y in ((xm_b_drain, mirror_y + 1.0), (xn_b_drain, mirror_y + 7.46)):
     via(x, y, 1, 2)
-wire("Metal2", nbc_drain, m_y0 + 1.0, nbc_drain, m_y0 + 7.46)
-wire("Metal2", nbc_drain, m_y0 + 7.46, nbc_source, m_y0 + 7.46)
-via(b_x + 5.34, pcas_y, 1, 3)
-via(pcas_source, m_y0 + 1.0, 1, 3)
-wire("Metal3", b_x + 5.34, pcas_y, b_x + 5.34, m_y0 + 1.0)
-wire("Metal3", b_x + 5.34, m_y0 + 1.0, pcas_source, m_y0 + 1.0)
+wire("Metal2", xm_b_drain, mirror_y + 1.0, xm_b_drain, mirror_y + 7.46)
+wire("Metal2", xm_b_drain, mirror_y + 7.46, xn_b_drain, mirror_y + 7.46)
+via(bias_x + 5.34, pcas_y, 1, 3)
+via(xn_s_drain, mirror_y + 1.0, 1, 3)
+wire("Metal3", bias_x + 5.34, pcas_y, bias_x + 5.34, mirror_y + 1.0)
+wire("Metal3", bias_x + 5.34, mirror_y + 1.0, xn_s_drain, mirror_y + 1.0)
 
 # output buses across the cascode row
 for net, y in OUT_Y.items():
     wire("Metal3", min(out_x[net]), y, max(out_x[net]), y)
 
-# well, thick oxide, well tie on vdd and substrate ties on vss beside the NMOS
-# The upper tie reaches the vdd rail only at its left end, so the cascode
-# drains can cross it on Metal2.
-well_right = b_x + 12.0
-rect("NWell", m_x0 - 2.8, vdd_y - 1.2, well_right, tie_y + 1.2)
-rect("ThickGateOx", m_x0 - 3.0, vdd_y - 1.4, well_right + 0.2, tie_y + 1.4)
-rect("ThickGateOx", n_x - 0.6, m_y0 - 1.6, n_x + 13.0, m_y0 + 9.6)
+# well, thick oxide and well ties; the upper tie meets the vdd rail only at its
+# left end, so the cascode drains can cross it on Metal2
+well_right = bias_x + 12.0
+rect("NWell", mirror_x - 2.8, vdd_y - 1.2, well_right, tie_y + 1.2)
+rect("ThickGateOx", mirror_x - 3.0, vdd_y - 1.4, well_right + 0.2, tie_y + 1.4)
+rect("ThickGateOx", nmos_x - 0.6, mirror_y - 1.6, nmos_x + 13.0, mirror_y + 9.6)
 for y in (vdd_y, tie_y):
-    place(pcell("ntap1", w=f"{well_right - m_x0 + 0.6:.2f}u", l="1u"), m_x0 - 1.6, y - 0.5)
-    via(m_x0 - 1.2, y, 1, 2)
-wire("Metal2", m_x0 - 1.2, vdd_y, well_right - 1.0, vdd_y, 0.6)
-wire("Metal2", m_x0 - 1.2, vdd_y, m_x0 - 1.2, tie_y, 0.6)
-for x in range(int(m_x0), int(well_right - 2), 2):
+    place(pcell("ntap1", w=f"{well_right - mirror_x + 0.6:.2f}u", l="1u"), mirror_x - 1.6, y - 0.5)
+    via(mirror_x - 1.2, y, 1, 2)
+wire("Metal2", mirror_x - 1.2, vdd_y, well_right - 1.0, vdd_y, 0.6)
+wire("Metal2", mirror_x - 1.2, vdd_y, mirror_x - 1.2, tie_y, 0.6)
+for x in range(int(mirror_x), int(well_right - 2), 2):
     via(x + 0.5, vdd_y, 1, 2)
-ptap(n_x + 11.6, m_y0 - 1.0, n_x + 12.6, m_y0 + 9.0)
-for y in (m_y0 + 1.0, m_y0 + 6.96):
-    wire("Metal1", vss_s, y, n_x + 12.1, y)
 
+# substrate tie beside the NMOS
+ptap(nmos_x + 11.6, mirror_y - 1.0, nmos_x + 12.6, mirror_y + 9.0)
+for y in (mirror_y + 1.0, mirror_y + 6.96):
+    wire("Metal1", xn_s_source, y, nmos_x + 12.1, y)
 
 # ------------------------------------------------------------------------------
 # Wiring between the arrays
@@ -384,17 +395,17 @@ CHANNEL = {"e2": -8.0, "x": -9.0, "b3": -10.0}
 for net, y in CHANNEL.items():
     wire("Metal4", npn_bus[net], track_y(1, net), npn_bus[net], y, 0.5)
     via(npn_bus[net], y, 4, 5)
-for net, (x, y) in (("e2", r_ends["r1"][0]), ("x", r_ends["r2"][0]), ("x", r3_ends["r3"][0]),
-                    ("b3", r3_ends["r3"][1])):
+for net, (x, y) in (("e2", array_ends["r1"][0]), ("x", array_ends["r2"][0]), ("x", r3_array_ends["r3"][0]),
+                    ("b3", r3_array_ends["r3"][1])):
     wire("Metal3", x, y, x, CHANNEL[net])
     via(x, CHANNEL[net], 3, 5)
-wire("Metal5", npn_bus["e2"], CHANNEL["e2"], r_ends["r1"][0][0], CHANNEL["e2"], 0.5)
-wire("Metal5", npn_bus["x"], CHANNEL["x"], r_ends["r2"][0][0], CHANNEL["x"], 0.5)
-wire("Metal5", npn_bus["b3"], CHANNEL["b3"], r3_ends["r3"][1][0], CHANNEL["b3"], 0.5)
+wire("Metal5", npn_bus["e2"], CHANNEL["e2"], array_ends["r1"][0][0], CHANNEL["e2"], 0.5)
+wire("Metal5", npn_bus["x"], CHANNEL["x"], array_ends["r2"][0][0], CHANNEL["x"], 0.5)
+wire("Metal5", npn_bus["b3"], CHANNEL["b3"], r3_array_ends["r3"][1][0], CHANNEL["b3"], 0.5)
 
 # R1 to vss over the top of the arrays
-vss_y = m_y0 - 8.0
-x, y = r_ends["r1"][1]
+vss_y = mirror_y - 8.0
+x, y = array_ends["r1"][1]
 wire("Metal3", x, y, x, vss_y)
 via(x, vss_y, 3, 5)
 wire("Metal5", npn_bus["vss"], vss_y, x, vss_y, 0.5)
@@ -402,10 +413,10 @@ via(npn_bus["vss"], vss_y, 4, 5)
 wire("Metal4", npn_bus["vss"], npn_top, npn_bus["vss"], vss_y, 0.5)
 
 # NMOS ties down to the same rail
-via(n_x + 12.1, m_y0 + 4.0, 1, 4)
-wire("Metal4", n_x + 12.1, m_y0 + 4.0, n_x + 12.1, vss_y, 0.5)
-via(n_x + 12.1, vss_y, 4, 5)
-wire("Metal5", x, vss_y, n_x + 12.1, vss_y, 0.5)
+via(nmos_x + 12.1, mirror_y + 4.0, 1, 4)
+wire("Metal4", nmos_x + 12.1, mirror_y + 4.0, nmos_x + 12.1, vss_y, 0.5)
+via(nmos_x + 12.1, vss_y, 4, 5)
+wire("Metal5", x, vss_y, nmos_x + 12.1, vss_y, 0.5)
 
 # collectors of Q1 and Q2 up to the cascode drains
 for net in ("c1", "c2"):
@@ -413,7 +424,7 @@ for net in ("c1", "c2"):
     via(npn_bus[net], OUT_Y[net], 3, 4)
 
 # string top up to the output cascodes
-x, y = r_ends["r2"][1]
+x, y = array_ends["r2"][1]
 wire("Metal3", x, y, x, vss_y - 2.0)
 via(x, vss_y - 2.0, 3, 4)
 wire("Metal4", x, vss_y - 2.0, x, OUT_Y["top"], 0.5)
@@ -423,14 +434,14 @@ via(x, OUT_Y["top"], 3, 4)
 # Ports
 # ------------------------------------------------------------------------------
 
-pin("vdd", "Metal2", m_x0, vdd_y)
+pin("vdd", "Metal2", mirror_x, vdd_y)
 pin("vss", "Metal5", npn_bus["vss"], vss_y)
-pin("pgate", "Metal1", m_x0 + m_pitch + 5.34, pgate_y)
-pin("pcas", "Metal1", m_x0 + m_pitch + 11.72, pcas_y)
+pin("pgate", "Metal1", mirror_x + mirror_pitch + 5.34, pgate_y)
+pin("pcas", "Metal1", mirror_x + mirror_pitch + 11.72, pcas_y)
 for net in ("c1", "c2", "top"):
     pin(net, "Metal3", min(out_x[net]), OUT_Y[net])
 for tap in range(STRING_UNITS):
-    pin(f"tap{tap}", "Metal1", *r_entries["r2"][R2A_UNITS + tap], size=0.3)
+    pin(f"tap{tap}", "Metal1", *array_entries["r2"][R2A_UNITS + tap], size=0.3)
 
 OUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUT))
