@@ -4,6 +4,7 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/lunagap.toml
+CORE    := signoff/lunagap_core.toml
 TYP     := tc trim noise psrr supply startup loop
 TRIM    ?= auto
 JOBS    ?= 4
@@ -11,7 +12,8 @@ QUIET   := amp ptat output
 CROSS   := ss_cold_3v6,ss_hot,ff_cold,ff_hot_3v0,ff_passive_wcs,ss_passive_bcs,tt_res_bcs_cap_wcs
 SHORTEST := startup loop psrr tc trim noise
 
-.PHONY: all tables blocks typ corners contributors crossings rules test unit signoff pending clean
+.PHONY: all tables blocks typ layout layout-png rules corners contributors crossings test unit \
+        signoff pending clean
 
 all: typ
 
@@ -42,10 +44,23 @@ typ:
 	$(PYTHON) -m lunagap.typ
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE   ?= python3
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/lunagap_core.py
+
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/picture.py
+
+# ------------------------------------------------------------------------------
 # Own measurement of LU.b and the wide-metal spacing on the drawn core
 # ------------------------------------------------------------------------------
 
-rules:
+rules: layout
 	$(PYTHON) -m lunagap.rules build/layout/lunagap_core.gds --cell lunagap_core
 
 # ------------------------------------------------------------------------------
@@ -74,13 +89,14 @@ crossings:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: unit pending signoff
+test: unit pending rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run $(CORE)
 
 pending:
 	@echo "Open items (signoff/pending):"
