@@ -30,11 +30,11 @@ let final_error_pct = 100 * abs(v(vref) - $target) / $target
 print final_error_pct
 set final_error_pct = "$&final_error_pct"
 let vce_dc = vecmax(v(xdut.c1))
-if v(xdut.c2) - v(xdut.xcore.xptat.e2) > vce_dc
-  let vce_dc = v(xdut.c2) - v(xdut.xcore.xptat.e2)
+if v(xdut.c2) - v(xdut.xcore.xptat_e2) > vce_dc
+  let vce_dc = v(xdut.c2) - v(xdut.xcore.xptat_e2)
 end
-if v(xdut.xcore.xout.x) > vce_dc
-  let vce_dc = v(xdut.xcore.xout.x)
+if v(xdut.xcore.xout_x) > vce_dc
+  let vce_dc = v(xdut.xcore.xout_x)
 end
 set vce_dc = "$&vce_dc"
 
@@ -77,7 +77,12 @@ if step_max > 0.5u
   let step_max = 0.5u
 end
 set step_max = "$&step_max"
-tran 0.1u $stop 0 $step_max
+
+* Every node starts at 0 V, as in a part that has been unpowered. The
+* operating point at zero supply left the filter nodes, which only off pass
+* gates and capacitors hold, as high as 7.7 V (ff, res and cap wcs, -40 C), and
+* the settling time then measured their discharge.
+tran 0.1u $stop 0 $step_max uic
 
 * last time outside 1% of the final value, from the end of the ramp
 let outside = (v(vref) gt 1.01 * $final) | (v(vref) lt 0.99 * $final)
@@ -93,8 +98,8 @@ end
 print settle_us
 
 let vce_q1 = vecmax(v(xdut.c1))
-let vce_q2 = vecmax(v(xdut.c2) - v(xdut.xcore.xptat.e2))
-let vce_q3 = vecmax(v(xdut.xcore.xout.x))
+let vce_q2 = vecmax(v(xdut.c2) - v(xdut.xcore.xptat_e2))
+let vce_q3 = vecmax(v(xdut.xcore.xout_x))
 let vce_max_v = $vce_dc
 foreach vce vce_q1 vce_q2 vce_q3
   if $vce > vce_max_v
