@@ -159,3 +159,54 @@ all six filters tried, the first cut among them, with the largest step at
 0.5 us instead of 1 us, each settling in 233 to 236 us. The deck now holds the
 step at 0.5 us or less.
 
+
+14. Drawn core refused by LVS for its wire loads
+------------------------------------------------
+
+The first LVS run of the drawn core stopped before any matching, because the
+schematics of lunagap_ptat and lunagap_output still held the estimated wire
+loads (cw_* capacitors), which no layout can draw. A drawn block takes its
+wiring from the extraction, so the generator no longer writes them.
+
+15. Faults in the first layouts of the core
+-------------------------------------------
+
+The KLayout script of the core met these faults in DRC, LVS and extraction
+before its first clean run (`signoff run signoff/lunagap_core.toml`):
+
+- M2.b notches where 0.3 um stubs met 0.4 um via pads. The stubs are now as
+  wide as the pads.
+- Open buses, because the wire routine drew a wire from a higher to a lower
+  point the wrong way. It now sorts its end points.
+- Sal.b between salicide blocks of neighbouring rppd units at a 2.8 um pitch.
+  The pitch is now 2.9 um.
+- NW.e1 and pSD.b at the N-well ties, cured by a wider N-well margin and a
+  cascode row raised by 0.3 um.
+- LU.a, with the cascodes 24 um from the only N-well tie. A second tie sits
+  above them.
+- vdd shorted to c1, c2 and top, where the upper tie's Metal2 rail crossed the
+  cascode drains. The rail now meets vdd at its left end only.
+- Floating dummy resistors. The dummies are joined and tied to the substrate
+  through a ptap1.
+- 36.7 fF between c1 and c2 in the extraction. A vss track now runs between
+  them and unused tracks are trimmed, which leaves 1.64 fF.
+
+16. Extracted core without an operating point
+---------------------------------------------
+
+Magic leaves the body of every rppd unit as a net with capacitance only, which
+only the simulator's shunt holds. With 423 units the first operating point at
+rshunt = 1e15 ohm had not converged after 8 minutes. Both configurations now
+use 1e13 ohm, which moved vref by 9 uV and the TC by 0.01 ppm/C on the
+schematic tc deck at tt.
+
+17. Start-up time measured from a false initial state
+-----------------------------------------------------
+
+At the crossing of ff transistors with res and cap wcs, the start-up bench gave
+1046 us at -40 C with the 10 us ramp, over the 1000 us row. Its transient began
+from the operating point at zero supply, in which the filter nodes, held only by
+off pass gates and capacitors, sat at 7.7 V, so the figure measured their
+discharge. The transient now starts with every node at 0 V (uic), as in a part
+that has been unpowered, and the same case settles in 760 us (plain ngspice run
+of the bench's own deck).
