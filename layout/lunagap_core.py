@@ -265,8 +265,11 @@ array_x, array_y = 80.0, -4.0
 array_entries, _, array_ends = resistor_array(
     UNIT, [("r1", R1_UNITS), ("r2", R2A_UNITS + STRING_UNITS)], 16, array_x, array_y, 2.9, 2.4)
 
+# R3's strips hang down from a fixed top, so a longer segment grows into the
+# free space below the core instead of across the mirror.
+r3_length = rppd(R3_SEGMENT)[2]
 _, _, r3_array_ends = resistor_array(R3_SEGMENT, [("r3", R3_SEGMENTS)], R3_SEGMENTS,
-                               58.0, -2.0, 1.4, 0.0, ring=0)
+                                     58.0, 37.1 - r3_length, 1.4, 0.0, ring=0)
 
 # ------------------------------------------------------------------------------
 # Mirror, cascodes and cascode bias
