@@ -210,3 +210,13 @@ off pass gates and capacitors, sat at 7.7 V, so the figure measured their
 discharge. The transient now starts with every node at 0 V (uic), as in a part
 that has been unpowered, and the same case settles in 760 us (plain ngspice run
 of the bench's own deck).
+
+18. Planted R3 fault not extractable on the drawn core
+------------------------------------------------------
+
+Once the models configuration took the extracted core, the R3 ten-times fault
+rebuilt the layout with 391 um R3 strips, which ran up across the mirror and
+shorted vdd, pgate and pcas to the substrate, so the fault run gave no value
+instead of a failing tc_typical. R3's strips now hang down from a fixed top
+into the free space below the core, and the faulted layout passes LVS against
+the faulted schematic.
