@@ -8,6 +8,7 @@ CORE    := signoff/lunagap_core.toml
 TYP     := tc trim noise psrr supply startup loop
 TRIM    ?= auto
 JOBS    ?= 4
+RECORD  ?= tables/corners.txt
 QUIET   := amp ptat output
 CROSS   := ss_cold_3v6,ss_hot,ff_cold,ff_hot_3v0,ff_passive_wcs,ss_passive_bcs,tt_res_bcs_cap_wcs
 SHORTEST := startup loop psrr tc trim noise
@@ -68,7 +69,7 @@ rules: layout
 # ------------------------------------------------------------------------------
 
 corners:
-	$(PYTHON) -m lunagap.corners --trim $(TRIM) --jobs $(JOBS) --record tables/corners.txt
+	$(PYTHON) -m lunagap.corners --trim $(TRIM) --jobs $(JOBS) --record $(RECORD)
 
 contributors:
 	@for block in $(QUIET); do \

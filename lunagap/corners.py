@@ -98,8 +98,8 @@ def quiet_copy(block, out):
 
 
 def simulate(project, bench, corner, samples, jobs, out, at):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
-               "-j", str(jobs), "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic",
+               "--samples", str(samples), "-j", str(jobs), "--out", str(out)]
     for setting in at:
         command += ["--at", setting]
     with open(out.parent / f"{out.name}.log", "w") as log:
@@ -147,7 +147,7 @@ def failure(folder):
 
 def corner_rows(project, corner, trim, samples, jobs, out, steps):
     at = [] if trim is None else [f"trim_code={trim}"]
-    tc_runs = simulate(project, "tc", corner, samples, jobs, out / f"{corner}_tc", at)
+    tc_runs = simulate(project, "tc_schematic", corner, samples, jobs, out / f"{corner}_tc", at)
     tc_by_index = runs_of(tc_runs, corner)
     trim_by_index = {}
     if steps:
