@@ -9,37 +9,37 @@
 * The tail's gate is tied to pgate in the top cell, so the tail tracks the
 * PTAT current. It has a port of its own so that the loop bench can open the
 * loop on the pgate side of it, where every feedback path passes the break.
-* W/L of 2 against the mirror unit's 1 gives 9 uA, which doubles gm of the
-* pair for the 1 kHz PSRR. The small area keeps the load on pgate low, which
-* the phase margin at fast_hot needs; the tail needs no matching.
+* W/L of 2 against the mirror unit's 1 gives 9 uA. The small area keeps the
+* load on pgate low; the tail needs no matching.
 xm_tail  tail  bias  vdd  vdd sg13_hv_pmos w=4u l=2u
 
 * ------------------------------------------------------------------------------
 * first stage
 * ------------------------------------------------------------------------------
-* input pair 40u/10u: 400 um2 each, because its flicker is multiplied by
-* the core gain of about 6 at vref
-xm_inn   d1    inn   tail vdd sg13_hv_pmos w=40u l=10u
-xm_inp   o1    inp   tail vdd sg13_hv_pmos w=40u l=10u
-* Load 10u/40u. Its flicker referred to the input falls as 1/L, so it is
-* long; d1 sits near 1.1 V at 4.5 uA, which leaves the pair in saturation
-* at 125 C, where the input common mode is lowest.
-xn_l1    d1    d1    vss  vss sg13_hv_nmos w=10u l=40u
-xn_l2    o1    d1    vss  vss sg13_hv_nmos w=10u l=40u
+* Input pair 160u/10u: 1600 um2 each for 0.42 mV sigma of offset (0.58 mV at
+* 400 um2), and W/L of 16 near weak inversion, where its gm also shrinks the
+* load's share of the offset. More area loads c1 and c2 and costs phase margin.
+xm_inn   d1    inn   tail vdd sg13_hv_pmos w=160u l=10u
+xm_inp   o1    inp   tail vdd sg13_hv_pmos w=160u l=10u
+* Load 15u/20u. Its offset share falls as 1/L, but a longer load pulls the
+* mirror pole at d1 into the loop's crossover and raises d1 above the pair's
+* drain headroom at fast, 125 C (40u lost the operating point there).
+xn_l1    d1    d1    vss  vss sg13_hv_nmos w=15u l=20u
+xn_l2    o1    d1    vss  vss sg13_hv_nmos w=15u l=20u
 
 * ------------------------------------------------------------------------------
 * second stage, four times the load
 * ------------------------------------------------------------------------------
-xn_d1    out   o1    vss  vss sg13_hv_nmos w=10u l=40u
-xn_d2    out   o1    vss  vss sg13_hv_nmos w=10u l=40u
-xn_d3    out   o1    vss  vss sg13_hv_nmos w=10u l=40u
-xn_d4    out   o1    vss  vss sg13_hv_nmos w=10u l=40u
+xn_d1    out   o1    vss  vss sg13_hv_nmos w=15u l=20u
+xn_d2    out   o1    vss  vss sg13_hv_nmos w=15u l=20u
+xn_d3    out   o1    vss  vss sg13_hv_nmos w=15u l=20u
+xn_d4    out   o1    vss  vss sg13_hv_nmos w=15u l=20u
 
 * Second-stage pull-up biased as a replica of the first-stage load. Its
 * current follows the tail exactly as the driver's does, so a tail change
 * moves neither the output current nor the gain.
-xn_r1    pb    d1    vss  vss sg13_hv_nmos w=10u l=40u
-xn_r2    pb    d1    vss  vss sg13_hv_nmos w=10u l=40u
+xn_r1    pb    d1    vss  vss sg13_hv_nmos w=15u l=20u
+xn_r2    pb    d1    vss  vss sg13_hv_nmos w=15u l=20u
 xm_pb    pb    pb    vdd  vdd sg13_hv_pmos w=10u l=10u
 xm_up1   out   pb    vdd  vdd sg13_hv_pmos w=10u l=10u
 xm_up2   out   pb    vdd  vdd sg13_hv_pmos w=10u l=10u
@@ -47,11 +47,11 @@ xm_up2   out   pb    vdd  vdd sg13_hv_pmos w=10u l=10u
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
-* 41u x 41u cap_cmim, about 2.5 pF: 47.6 deg of phase margin and 51.4 dB of
-* PSRR at their worst corners, where 42u gives 50.3 deg and 51.0 dB. The
-* series rppd is small, because a nulling resistor near 1/gm of the driver
-* lost phase in the loop bench.
-xc_m     cz    out   cap_cmim w=41u l=41u
+* 50u x 50u cap_cmim, about 3.7 pF: 53.7 deg of phase margin at fast, -40 C
+* and 54.7 dB of PSRR at slow, 125 C. 48u gave 47.4 deg and 55.7 dB, 52u
+* 59.1 deg and 53.8 dB. The series rppd is small, because a nulling resistor
+* near 1/gm of the driver lost phase in the loop bench.
+xc_m     cz    out   cap_cmim w=50u l=50u
 xr_z     o1    cz    vss  rppd w=1u l=2u b=0
 
 * wire loads
