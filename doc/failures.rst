@@ -220,3 +220,26 @@ shorted vdd, pgate and pcas to the substrate, so the fault run gave no value
 instead of a failing tc_typical. R3's strips now hang down from a fixed top
 into the free space below the core, and the faulted layout passes LVS against
 the faulted schematic.
+
+19. make corners on the schematic core without a TC
+---------------------------------------------------
+
+Once the tc deck named the flat nets of the extracted core (xout_x), the
+schematic runs of `make corners` stopped at the R3 drop, because the schematic
+core keeps its hierarchy (xout.x), and every sample was recorded as failed.
+make corners now runs bench/tc_schematic.sp, which differs only in those two
+net names, and its record says that it is schematic.
+
+20. Larger amplifier input pairs that lost the operating point
+--------------------------------------------------------------
+
+Widening the input pair to cut the offset and raise the 1 kHz PSRR lowers its
+VSG, so at fast, 125 C, where the input common mode is lowest, the pair's
+drains came within a few tens of millivolts of its tail. The first cut's
+40u load held d1 too high for that. With a pair of 80u/10u or 120u/3.3u the
+operating point at fast_hot and 125 C was a second, high-current state
+(pgate 0.65 V, d1 2.64 V, top 2.87 V) with a loop gain of -17.7 dB, and no
+nodeset led back to the normal state. A quarter-size replica for the
+second-stage pull-up let the operating point fall into the zero-current state
+in some mismatch samples at tt. The cure was a shorter load (15u/20u), which
+lowers d1 and raises the mirror pole, with the two full-size replicas kept.

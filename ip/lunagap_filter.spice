@@ -14,17 +14,16 @@
 * ------------------------------------------------------------------------------
 
 * R1 is one segment of 216.7 kohm at tt. With the capacitors below the filter
-* keeps the first cut's MIM area, settles to 1 % in 0.74 ms at slow_cold
-* (filter_block.sp) and gives 78.6 nV/rtHz at 10 kHz at fast_hot (noise.sp).
-* The faster split of the same area gave 84.3 nV/rtHz, and 80 nV/rtHz within
-* 0.70 ms needed 0.23 mm2 of MIM. The width is twice the minimum so that the
+* uses 0.148 mm2 of MIM and gives 72.6 nV/rtHz at 10 kHz at fast_hot
+* (noise.sp), where C1 of 28 plates gave 66.9 and 20 plates 74.9 behind the
+* amplifier's 1600 um2 input pair. The width is twice the minimum so that the
 * 0.08 um the model takes off the drawn width costs 8 % instead of 16 %.
 xr1     in     mid    vss  rhigh     w=1u   l=35.7u  b=3
 
-* C1 is 28 plates of 70 um by 70 um, 206.2 pF at tt. The plate is inside the
+* C1 is 22 plates of 70 um by 70 um, 162.0 pF at tt. The plate is inside the
 * 7 to 75 um side range of the kit's capacitor models and its 4900 um2 is
 * under the 5625 um2 limit per MIM device of the layout rules (section 6.11,
-* rule MIM.g). C1 is about 3.4 times C2, so R1 loads the second section little.
+* rule MIM.g). C1 is about 2.7 times C2, so R1 loads the second section little.
 
 xc1_0   mid    vss    cap_cmim  w=70u  l=70u
 xc1_1   mid    vss    cap_cmim  w=70u  l=70u
@@ -48,12 +47,6 @@ xc1_18  mid    vss    cap_cmim  w=70u  l=70u
 xc1_19  mid    vss    cap_cmim  w=70u  l=70u
 xc1_20  mid    vss    cap_cmim  w=70u  l=70u
 xc1_21  mid    vss    cap_cmim  w=70u  l=70u
-xc1_22  mid    vss    cap_cmim  w=70u  l=70u
-xc1_23  mid    vss    cap_cmim  w=70u  l=70u
-xc1_24  mid    vss    cap_cmim  w=70u  l=70u
-xc1_25  mid    vss    cap_cmim  w=70u  l=70u
-xc1_26  mid    vss    cap_cmim  w=70u  l=70u
-xc1_27  mid    vss    cap_cmim  w=70u  l=70u
 
 * ------------------------------------------------------------------------------
 * Second section
