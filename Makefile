@@ -81,7 +81,7 @@ contributors:
 # sim, so the record keeps each figure beside the row that reads it.
 crossings:
 	@mkdir -p build
-	@{ echo "# written by make crossings, $$(date -u +%F): signoff sim bench/crossings.toml $(SHORTEST) --corner $(CROSS) --samples 0 (schematic)"; \
+	@{ echo "# written by make crossings, $$(date -u +%F): signoff sim bench/crossings.toml $(SHORTEST) --corner $(CROSS) --samples 0 (extracted core, other blocks schematic)"; \
 	   echo "# rows named at tt alone (tc_typical, tc_stretch, tc_bow, noise_integrated, supply_current) print as missed at these corners by design"; \
 	   signoff sim bench/crossings.toml $(SHORTEST) --corner $(CROSS) --samples 0 -j $(JOBS) --out build/crossings; \
 	 } > tables/crossings.txt; status=$$?; cat tables/crossings.txt; exit $$status

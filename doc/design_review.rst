@@ -286,3 +286,42 @@ Of the filters run, only those with more MIM area than the first cut met
 with 0.74 ms of settling, which takes 40 us more of the start-up time at
 slow_cold (762 us against the 1000 us row). That filter was chosen, because
 the faster one needs 31 % more MIM area for the same noise.
+
+The larger input pair of section 6.4 lowered the amplifier's share of the
+10 kHz density, and at fast_hot the filter above gave 66.90 nV/rtHz behind it.
+C1 was then cut to release MIM area, with R1, R2 and C2 kept (noise bench,
+`signoff sim signoff/lunagap.toml noise --schematic`, and the start-up bench
+on the extracted core at slow_cold, -40 C, 10 us ramp).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 26 14 16
+
+   * - C1 behind the 1600 um2 input pair
+     - MIM (mm2)
+     - noise_10k tt / slow_cold / fast_hot (nV/rtHz)
+     - noise_integrated fast_hot (uVrms)
+     - startup slow_cold (us)
+   * - 28 plates of 70 um (206.2 pF)
+     - 0.177
+     - not run / not run / 66.90
+     - 32.57
+     - 761.56
+   * - Chosen: 22 plates of 70 um (162.0 pF)
+     - 0.148
+     - 35.86 / 22.06 / 72.59
+     - 32.98
+     - 715.86
+   * - 20 plates of 70 um (147.3 pF)
+     - 0.138
+     - not run / not run / 74.88
+     - 33.13
+     - not run
+   * - 14 plates of 70 um (103.1 pF)
+     - 0.109
+     - not run / not run / 82.93
+     - 33.62
+     - not run
+
+22 plates keep about 10 % of margin to 80 nV/rtHz at fast_hot and take 16 %
+less MIM area than the first cut.

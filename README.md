@@ -99,6 +99,19 @@ record tables/r3_sizing.txt. `make blocks` types out the regular netlists, `make
 build/layout/lunagap_core.gds (doc/layout.png with `make layout-png`), and
 `python3 -m lunagap.noise_contrib` lists the noise of each block after `make typ`.
 
+Records too long for CI are make targets whose tables are committed in tables/ with the command
+that wrote them in their first line:
+
+| Target              | Record                          | Contents                                                        |
+|---------------------|---------------------------------|-----------------------------------------------------------------|
+| make corners        | tables/corners.txt              | trim code, TC and largest step of 30 mismatch samples a corner  |
+| make contributors   | tables/contributors_BLOCK.txt   | the same at tt with the mismatch of one block switched off      |
+| make crossings      | tables/crossings.txt            | each block's shortest bench at the crossing corners             |
+| make rules          | printed                         | own measurement of LU.b and the wide-metal spacing on the core  |
+
+`make corners TRIM=N` applies code N in place of the trim search, and a code outside 0 to 63 is
+refused.
+
 ## 4. Files
 
 | Folder   | Contents                                                                 |
@@ -107,7 +120,7 @@ build/layout/lunagap_core.gds (doc/layout.png with `make layout-png`), and
 | bench/   | ngspice testbenches of the sign-off rows; bench/blocks/ holds block benches |
 | layout/  | KLayout script of the drawn core and its picture                         |
 | lunagap/ | box-method TC, bow ratio, device tables, R3 sizing, netlist generators   |
-| tables/  | generated device tables                                                  |
+| tables/  | generated device tables and the records of the long runs                 |
 | tests/   | pytest tests, test inputs (cases/) and planted faults (faults/)          |
 | signoff/ | configuration, locked limits and the open list (pending)                 |
 | doc/     | design review, design failures and plots                                 |
