@@ -275,9 +275,10 @@ def main(argv=None):
         print(f"corners: error: {error}", file=sys.stderr)
         return 2
 
-    words = ["make corners", "TRIM=" + ("auto" if args.trim is None else str(args.trim))]
     if args.quiet:
-        words.append(f"QUIET={args.quiet}")
+        words = ["make contributors"]
+    else:
+        words = ["make corners", "TRIM=" + ("auto" if args.trim is None else str(args.trim))]
     command = " ".join(words) + f" (python3 -m lunagap.corners {' '.join(argv or sys.argv[1:])})"
     lines = [f"# written by {command}, {datetime.date.today()}, schematic, signoff sim with "
              f"{args.samples} fixed-seed samples a corner"]
