@@ -325,3 +325,375 @@ on the extracted core at slow_cold, -40 C, 10 us ramp).
 
 22 plates keep about 10 % of margin to 80 nV/rtHz at fast_hot and take 16 %
 less MIM area than the first cut.
+
+6. Review of the first cut
+--------------------------
+
+The first cut was reviewed by reading its netlists and benches and by short
+runs at the three corners, with mismatch samples and at crossings of the
+corners. The findings R1 to R9 and the runs that now cover them are listed in
+the following table. `make corners` and `make contributors` are schematic
+(`signoff sim --schematic`, 30 fixed-seed samples a corner), `make crossings`
+uses the extracted core, and "signoff run" is the run of both configurations
+named in section 6.6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Finding
+     - Fix
+     - Covered by
+   * - R1
+     - Trim range under mismatch: 30 samples at slow_cold trimmed from code
+       4 to 57, and one sample at fast_hot ran off code 63.
+     - R2a of 137 units centres tt between codes 31 and 32 (code 32 gives
+       1.03426 V against the 1.0340 V target), R1 of 115 units gives a
+       1.92 mV step and a 121 mV range, and the amplifier offset is cut.
+     - `make corners`, section 6.2: still one fast_hot sample of 90 at code
+       63, 4.15 mV from the target; open in signoff/pending with the
+       headroom per corner
+   * - R2
+     - In some samples the largest step is above 2 mV.
+     - The step is stated as typical and worst sample.
+     - `make corners`: 1.92 mV nominal at every corner, worst sample
+       2.206 mV (15 of 30 samples over 2 mV at each corner)
+   * - R3
+     - TC at slow_cold with mismatch: worst of 30 samples 46.77 ppm/C.
+     - R3 of 100 kohm (five segments) with the bow row kept, and R4.
+     - `make corners`: worst of 30 samples 20.18 / 31.30 / 28.69 ppm/C at
+       tt / slow_cold / fast_hot; tc_bow in signoff run
+   * - R4
+     - The amplifier offset is trimmed as if it were PTAT.
+     - Input pair of 1600 um2 at W/L 16 and load of 15u/20u (section 6.4).
+     - offset sigma 0.583 to 0.418 mV (section 6.4); `make contributors`,
+       section 6.3
+   * - R5
+     - PSRR at 1 kHz 50.7 dB at tt process with res bcs, cap wcs and hbt
+       wcs at 3.0 V.
+     - Larger gm of the input pair against a 50u Miller capacitor, with a
+       shorter load for the mirror pole.
+     - psrr 54.83 dB at that crossing and 54.38 dB worst over the
+       crossings (`make crossings`); phase margin 53.66 deg worst
+   * - R6
+     - The filter's 1.9 Mohm second resistor set the 10 kHz noise at
+       fast_hot, with 0.18 mm2 of MIM.
+     - Resistors rearranged (section 5), then C1 cut to 22 plates.
+     - noise_10k at fast_hot 89.95 to 72.59 nV/rtHz (schematic), MIM 0.177
+       to 0.148 mm2 (section 5)
+   * - R7
+     - The output resistance makes a leakage at the pin move Vref.
+     - Pin condition: no DC load (README pin table).
+     - `signoff sim bench/corners.toml leakage`: 1.31 / 1.89 / 0.78 Mohm
+       at tt / slow_cold / fast_hot, so 1 nA moves Vref by up to 1.89 mV
+   * - R8
+     - Q2's bases on c1 would leave the loop with about -85 deg of margin
+       and VCE of Q2 at 2.6 V during start-up.
+     - Not taken; the diode-connected core stays.
+     - phase_margin and vce_max in signoff run
+   * - R9
+     - A trimmed error under about 0.05 mV is read without its unit's
+       prefix and voids vref_trim.
+     - The tc bench lists vref_error_mv in as_printed.
+     - vref_trim at every corner in signoff run; `make corners` trims
+       samples as close as 0.007 mV
+
+6.2 Corners and mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The following table holds the summaries of `make corners TRIM=auto` before
+the repairs (tables/corners_first_cut.txt, R3 of 140 kohm, R1 of 120 units,
+first-cut amplifier) and after them (tables/corners.txt). Both are schematic
+with the same 30 fixed-seed samples a corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Figure
+     - tt before
+     - tt after
+     - slow_cold before
+     - slow_cold after
+     - fast_hot before
+     - fast_hot after
+   * - nominal code, TC (ppm/C)
+     - 31, 4.45
+     - 32, 5.51
+     - 26, 22.10
+     - 27, 9.43
+     - 35, 8.30
+     - 35, 11.63
+   * - worst TC, sigma (ppm/C)
+     - 27.21, 6.17
+     - 20.18, 4.59
+     - 46.77, 11.57
+     - 31.30, 7.56
+     - 33.47, 8.44
+     - 28.69, 6.70
+   * - codes, sigma
+     - 9 to 62, 13.20
+     - 13 to 62, 12.53
+     - 4 to 57, 12.96
+     - 9 to 57, 12.24
+     - 12 to 63, 13.02
+     - 16 to 63, 12.41
+   * - headroom to code 0 / 63 (sigma)
+     - 2.48 / 2.29
+     - 2.65 / 2.38
+     - 2.13 / 2.73
+     - 2.34 / 2.81
+     - 2.76 / 2.08
+     - 2.91 / 2.17
+   * - untrimmed sigma at code 32 (mV)
+     - 23.84
+     - 23.31
+     - 24.06
+     - 23.49
+     - 23.70
+     - 23.20
+   * - worst trimmed error (mV)
+     - 0.867
+     - 0.920
+     - 0.982
+     - 0.905
+     - 5.129
+     - 4.146
+   * - worst step (mV), samples over 2 mV
+     - 2.142, 8
+     - 2.201, 15
+     - 2.145, 8
+     - 2.206, 15
+     - 2.139, 8
+     - 2.197, 15
+
+Every sample now meets 40 ppm/C, and the worst TC fell most at slow_cold,
+where the first cut's R3 of 140 kohm had dropped the most. The code spread hardly
+moved, because the HBT area mismatch of Q1 and Q2 sets it: the string holds
+about 2.2 to 2.9 sigma to either end, and one fast_hot sample (sample 8 in
+the record) still needs a code above 63. The target of no sample at an end
+code stays open in signoff/pending. Larger steps would widen the range only
+with more samples over the 2 mV step, which the 1.92 mV nominal step already
+allows in half of them.
+
+6.3 Mismatch contributors at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make contributors` reruns the tt samples with the mismatch of one block
+switched off (mm_ok = 0 on its kit devices). The following table holds the
+spread before (tables/contributors_first_cut_*.txt) and after
+(tables/contributors_*.txt) the repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Mismatch switched off
+     - TC sigma / worst (ppm/C), before and after
+     - code sigma, before and after
+     - untrimmed sigma (mV), before and after
+   * - none (make corners)
+     - 6.17 / 27.21, 4.59 / 20.18
+     - 13.20, 12.53
+     - 23.84, 23.31
+   * - amplifier
+     - 2.03 / 10.87, 1.97 / 12.86
+     - 7.82, 7.46
+     - 14.47, 14.52
+   * - PTAT core (Q1, Q2, R1, mirror)
+     - 6.10 / 25.36, 4.08 / 20.61
+     - 2.29, 1.73
+     - 4.22, 3.27
+   * - output branch (Q3, R3, R2a, string)
+     - 6.13 / 23.99, 4.97 / 23.44
+     - 13.41, 12.72
+     - 24.30, 23.93
+
+The amplifier sets most of the TC spread and the PTAT core most of the code
+spread. The samples are not paired between rows: switching one block off
+changes the kit's draws of the others, so the rows do not add in quadrature.
+With only the amplifier's input pair switched off, the untrimmed sigma moved
+from 23.5 to 15.0 mV in a 30-sample run, more than the pair's own 0.40 mV of
+offset can give. The TC spread that the amplifier adds fell from about 5.8 to
+about 4.1 ppm/C sigma, in line with its offset.
+6.4 Amplifier offset, PSRR and phase margin (R4, R5)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The amplifier's offset was read as v(c2) - v(c1) at the operating point of
+the whole reference, over the 30 samples at tt, and the loop and psrr benches
+were run at the three corners and at the crossings of bench/crossings.toml.
+All runs in this section are `signoff sim --schematic` on netlists that
+differ only in lunagap_amp. In the first cut the input pair gave 0.40 mV and
+the load 0.35 mV of the 0.58 mV sigma (each alone, the other with mm_ok = 0).
+The load's share falls as 1/L at a fixed current and the pair's as one over
+the square root of its area, but a longer load lowers the mirror pole at d1
+and a larger pair loads c1 and c2. The variants below were run in turn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 24 12
+
+   * - Amplifier (pair, load, Miller cap)
+     - Phase margin at fast_hot (deg)
+     - PSRR 1 kHz, ss_hot / R5 crossing (dB)
+     - Offset sigma (mV)
+   * - First cut: 40u/10u, 10u/40u, 41u
+     - 48.5
+     - 50.72 / 50.97
+     - 0.583
+   * - 80u/10u, 10u/40u, 41u
+     - no normal operating point at 125 C (38.8 at tt, -40 C)
+     - 5.22 / 54.56
+     - 0.419
+   * - 120u/3.3u, 10u/40u, 41u
+     - no normal operating point at fast, 125 C
+     - 21.10 / 59.52
+     - 0.468
+   * - 40u/10u, 10u/40u, 37u
+     - 36.9
+     - 52.62 / 52.85
+     - 0.584
+   * - 40u/10u, 10u/60u, 41u
+     - 37.2
+     - not run
+     - not run
+   * - 80u/6u, 10u/30u, 50u
+     - 58.0
+     - 52.89 / 52.25
+     - 0.503
+   * - 80u/6u, 10u/20u, 44u
+     - 57.6
+     - 54.41 / 54.66
+     - 0.583
+   * - 160u/10u, 15u/20u, 48u
+     - 47.4
+     - 55.74 / 55.97
+     - 0.419
+   * - 160u/10u, 15u/20u, 52u
+     - 59.1
+     - 53.81 / 54.05
+     - 0.419
+   * - Chosen: 160u/10u, 15u/20u, 50u
+     - 53.7
+     - 54.74 / 54.98
+     - 0.418
+
+A wider pair raises gm and with it the 1 kHz PSRR and the load's offset share,
+but its capacitance on c1 and c2 and the Miller capacitor set the phase
+margin, and at fast, 125 C a low VSG left no drain headroom over a 40u load
+(design failure 20). A 37u Miller capacitor alone bought 2 dB of PSRR for
+12 deg of margin. The load's length set the mirror pole: 60u lost 11 deg. The
+chosen amplifier keeps 53.7 deg at its worst corner (fast, -40 C, 3.0 V),
+54.7 dB at slow, 125 C, and cuts the offset by 28 %. A further halving would
+need four times the pair's area, which the margin does not allow at this
+core impedance. With the final filter the schematic gave 55.63 / 55.95 /
+56.40 dB of PSRR and 53.68 deg of worst margin at tt / slow_cold / fast_hot
+(`signoff sim signoff/lunagap.toml psrr,loop --schematic`).
+
+6.5 Crossings
+~~~~~~~~~~~~~
+
+`make crossings` ran the start-up, loop, psrr, tc, trim and noise benches on
+the extracted core at seven crossing corners (bench/crossings.toml): slow and
+cold at 3.6 V, slow at 125 C, fast at -40 C, fast and hot at 3.0 V, ff with
+res and cap wcs, ss with res and cap bcs, and tt with res bcs, cap wcs and
+hbt wcs at 3.0 V (the R5 case). Every block worked and every row judged at
+every corner was met, as the following table shows (tables/crossings.txt).
+Rows judged at tt alone print as missed there by design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Row
+     - Worst at the crossings
+     - Where
+   * - tc
+     - 15.32 ppm/C
+     - ss_cold_3v6
+   * - vref_trim
+     - 0.915 mV
+     - ff_passive_wcs
+   * - trim_step
+     - 1.921 mV
+     - tt_res_bcs_cap_wcs, 27 C
+   * - noise_10k
+     - 72.40 nV/rtHz
+     - ff_hot_3v0
+   * - psrr_1k
+     - 54.38 dB (54.83 at the R5 case)
+     - ss_hot
+   * - startup
+     - 715.86 us
+     - ss_cold_3v6, -40 C, 10 us ramp
+   * - startup_final
+     - 0.20 %
+     - ss_passive_bcs, 125 C
+   * - vce_max
+     - 0.80 V
+     - tt_res_bcs_cap_wcs, -40 C
+   * - phase_margin
+     - 53.66 deg
+     - ff_cold, -40 C, 3.0 V
+
+6.6 Sign-off of both configurations
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`signoff run signoff/lunagap_core.toml` ended SIGNOFF PASS: no DRC violation,
+an LVS match of 349 devices and 70 ports, and tc_core met on the extracted
+core. `signoff run signoff/lunagap.toml` ended SIGNOFF OPEN with 15 of 16 rows
+met and model_agreement open, its decks running the extracted core with the
+other blocks as schematics. The following table sets the extracted figures
+beside the schematic ones (schematic from `make corners` and from `signoff
+sim signoff/lunagap.toml BENCH --schematic`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Row
+     - Extracted core
+     - Schematic
+   * - tc, tt / slow_cold / fast_hot (ppm/C)
+     - 5.85 / 15.31 / 12.12
+     - 5.51 / 9.43 / 11.63
+   * - tc_core, same corners (ppm/C)
+     - 5.85 / 15.31 / 12.12
+     - not a schematic row
+   * - tc_mismatch, worst of 30 at tt (ppm/C)
+     - 20.09
+     - 20.18
+   * - vref_trim, worst corner (mV)
+     - 0.915
+     - 0.712
+   * - noise_10k at fast_hot (nV/rtHz)
+     - 72.64
+     - 72.59
+   * - noise_integrated at tt (uVrms)
+     - 24.74
+     - 24.72
+   * - psrr_1k, worst corner (dB)
+     - 55.62
+     - 55.63
+   * - phase_margin, worst (deg)
+     - 53.66
+     - 53.68
+
+The two differ at slow_cold only. The extraction does not carry selft=0 to
+the npn13G2 units, so they run with the kit's self-heating. It moves Vref at
+27 C by a fraction of a step and changes the trimmed code there from 27 to
+28. The schematic with selft=0 removed gave the same 15.31 ppm/C
+(`signoff sim bench/corners.toml tc_schematic --corner slow_cold
+--schematic`).
+
+6.7 Layout fault
+~~~~~~~~~~~~~~~~
+
+The planted layout fault (tests/faults/q2_unwired.patch) leaves one Q2 unit
+unwired in a copy of the layout script. In `signoff run
+signoff/lunagap_core.toml` lvs caught it: the layout held 4 groups of
+npn13g2 against 3 in the schematic and 83 nets against 80. The two circuit
+faults were caught in `signoff run signoff/lunagap.toml` on the extracted
+core: R3 ten times too large by tc_typical (168.30 ppm/C) and a Miller
+capacitor a tenth of its size by phase_margin (-80.79 deg).

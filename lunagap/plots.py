@@ -33,7 +33,7 @@ def main(argv=None):
         axes.plot(temps, 1e3 * volts, marker=".", label=f"{corner}, {tc:.1f} ppm/C")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("vref (mV)")
-    axes.set_title("Vref after the 27 C trim, schematic, signoff run")
+    axes.set_title("Vref after the 27 C trim, extracted core, signoff run")
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()

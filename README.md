@@ -42,43 +42,57 @@ The pins are listed in the following table.
 
 ## 2. Results
 
-The following table holds the figures of the run `signoff run signoff/lunagap.toml` made on
-2026-12-25 on the committed netlists (report in build/signoff/lunagap). Every figure is from the
-schematic: the core is not drawn yet, so no figure comes from an extracted layout, and the model
-is not built. The worst value over the corners, the 30 mismatch samples at tt and the rows'
-temperatures, supplies and ramps is given.
+The following table holds the figures of `signoff run signoff/lunagap.toml` made on 2026-12-25 on
+the committed netlists (report in build/signoff/lunagap). Its decks ran the extracted core
+(lunagap_core, drawn by layout/lunagap_core.py) with the amplifier, start-up, selector and filter
+as schematics. signoff prints each row of this models configuration as "met on the schematic"; the
+decks probe the flat nets of the extraction, and their TC figures equal those of tc_core in
+`signoff run signoff/lunagap_core.toml`. The schematic column holds the same rows on the schematic
+core: `make corners` (tables/corners.txt) for the TC, trim and step rows, and `signoff sim
+signoff/lunagap.toml BENCH --schematic` for noise, psrr, loop and supply. The worst value over the
+corners, the 30 mismatch samples at tt and the rows' temperatures, supplies and ramps is given.
 
-| Row                      | Limit       | Figure (schematic)                              | Status |
-|--------------------------|-------------|-------------------------------------------------|--------|
-| tc                       | 40 ppm/C    | 22.10 slow_cold, 8.30 fast_hot, 4.45 tt          | met    |
-| tc_mismatch              | 60 ppm/C    | 27.21, worst of 30 samples at tt                | met    |
-| tc_typical               | 40 ppm/C    | 4.45                                            | met    |
-| tc_stretch               | 15 ppm/C    | 4.45                                            | met    |
-| tc_bow                   | 0.7         | 0.54, bow with R3 over bow with R3 shorted      | met    |
-| vref_trim                | 1.5 mV      | 0.65 at tt                                      | met    |
-| vref_trim_mismatch       | 1.5 mV      | 0.87, worst of 30 samples                       | met    |
-| trim_step                | 2.0 mV      | 1.84 at tt; slow_cold and fast_hot open (a)     | open   |
-| noise_10k                | 100 nV/rtHz | 89.95 at fast_hot                               | met    |
-| noise_integrated         | 40 uVrms    | 34.88 at tt                                     | met    |
-| noise_integrated_stretch | 20 uVrms    | 34.88 at tt                                     | missed |
-| psrr_1k                  | 50 dB       | 51.44 at tt                                     | met    |
-| supply_current           | 100 uA      | 74.27 at tt                                     | met    |
-| startup                  | 1000 us     | 724 at slow_cold, -40 C, 10 us ramp             | met    |
-| startup_final            | 1 %         | 0.21 at slow_cold, -40 C                        | met    |
-| vce_max                  | 1.2 V       | 0.80 at slow_cold, -40 C                        | met    |
-| phase_margin             | 45 deg      | 47.63 at fast_hot, -40 C, 3.0 V                 | met    |
-| model_agreement          | 5 ppm/C     | no model yet                                    | open   |
+| Row                      | Limit       | Extracted core (signoff run)          | Schematic                              | Status |
+|--------------------------|-------------|---------------------------------------|----------------------------------------|--------|
+| tc                       | 40 ppm/C    | 15.31 slow_cold, 12.12 fast_hot, 5.85 tt | 9.43 slow_cold, 11.63 fast_hot, 5.51 tt (make corners) | met |
+| tc_mismatch              | 60 ppm/C    | 20.09, worst of 30 samples at tt      | 20.18 (make corners)                   | met    |
+| tc_typical               | 40 ppm/C    | 5.85                                  | 5.51 (make corners)                    | met    |
+| tc_stretch               | 15 ppm/C    | 5.85                                  | 5.51 (make corners)                    | met    |
+| tc_bow                   | 0.7         | 0.653                                 | 0.655 (make corners)                   | met    |
+| vref_trim                | 1.5 mV      | 0.915 at slow_cold                    | 0.712 at slow_cold (make corners)      | met    |
+| vref_trim_mismatch       | 1.5 mV      | 0.948, worst of 30 samples            | 0.920 (make corners)                   | met    |
+| trim_step                | 2.0 mV      | 1.920 at slow_cold, 27 C              | 1.921 at slow_cold (make corners)      | met    |
+| noise_10k                | 100 nV/rtHz | 72.64 at fast_hot                     | 72.59 (noise --schematic)              | met    |
+| noise_integrated         | 40 uVrms    | 24.74 at tt                           | 24.72 (noise --schematic)              | met    |
+| noise_integrated_stretch | 20 uVrms    | 24.74 at tt                           | 24.72 (noise --schematic)              | missed |
+| psrr_1k                  | 50 dB       | 55.62 at tt                           | 55.63 at tt (psrr --schematic)         | met    |
+| supply_current           | 100 uA      | 77.46 at tt                           | 77.52 (supply --schematic)             | met    |
+| startup                  | 1000 us     | 715.86 at slow_cold, -40 C, 10 us ramp | not run: the deck probes the extraction | met |
+| startup_final            | 1 %         | 0.20 at fast_hot, 125 C               | not run                                | met    |
+| vce_max                  | 1.2 V       | 0.80 at slow_cold, -40 C              | not run                                | met    |
+| phase_margin             | 45 deg      | 53.66 at fast_hot, -40 C, 3.0 V       | 53.68 (loop --schematic)               | met    |
+| model_agreement          | 5 ppm/C     | no model yet                          | no model yet                           | open   |
 
-Both planted faults are caught: R3 ten times too large by tc_typical (229.99 ppm/C) and a Miller
-capacitor a tenth of its size by phase_margin (-44.9 deg).
+The drawn core meets its own rows in `signoff run signoff/lunagap_core.toml` (SIGNOFF PASS): no DRC
+violation, an LVS match of 349 devices and 70 ports, and tc_core of 5.85 / 15.31 / 12.12 ppm/C at
+tt / slow_cold / fast_hot. The core is 14,080 um2 (doc/layout.png). The extracted npn13G2 units run
+with the kit's self-heating, because the extraction does not carry selft=0. On the schematic with
+selft=0 removed the slow_cold TC is also 15.31 ppm/C: the slight heating moves Vref at 27 C enough
+to change the trimmed code there from 27 to 28.
 
-(a) signoff voids the trim deck at slow_cold and fast_hot because it holds 27 C, as the row's own
-text asks; the deck printed 1.84 mV at both corners. The Vref target of the datasheet is
-1.0340 V (bench/trim_search.inc). Untrimmed, code 32 gives 1.0352 V at tt and the trim range is
-115.9 mV (`signoff sim signoff/lunagap.toml trim --corner tt`).
+Every planted fault is caught: R3 ten times too large by tc_typical (168.30 ppm/C), a Miller
+capacitor a tenth of its size by phase_margin (-80.79 deg), and one Q2 unit left unwired in the
+layout by lvs (4 npn13g2 groups in the layout against 3 in the schematic).
 
-Vref over temperature at the three corners, from the same run, is drawn in
-doc/vref_temperature.png (`python3 -m lunagap.plots`).
+The Vref target of the datasheet is 1.0340 V (bench/trim_search.inc). Untrimmed, code 32 gives
+1.0343 V at tt and the trim range is 121 mV in steps of 1.92 mV. Over the 90 mismatch samples of
+`make corners` one fast_hot sample trims to code 63 and ends 4.15 mV from the target; the string
+holds 2.2 to 2.9 sigma of the code spread at each corner (signoff/pending). The vref pin's DC
+output resistance is 0.78 to 1.89 Mohm (`signoff sim bench/corners.toml leakage`), so vref takes
+no DC load.
+
+Vref over temperature at the three corners is drawn in doc/vref_temperature.png
+(`python3 -m lunagap.plots`).
 
 ## 3. Use
 
