@@ -579,6 +579,43 @@ and a larger pair loads c1 and c2. The variants below were run in turn.
      - 54.74 / 54.98
      - 0.418
 
+The following table sets PSRR and phase margin before the amplifier's repair
+(schematic, `signoff sim --schematic` with the first-cut amplifier and C1 of
+28 plates) beside
+the repaired reference (extracted core, signoff run, and `make crossings` for
+the R5 case). The phase margin is the worst over -40 and 125 C and 3.0 and
+3.6 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - PSRR before (dB)
+     - PSRR after (dB)
+     - Margin before (deg)
+     - Margin after (deg)
+   * - tt
+     - 51.59
+     - 55.62
+     - 55.2
+     - 62.71
+   * - slow_cold
+     - 52.26
+     - 55.78
+     - 61.2
+     - 70.91
+   * - fast_hot
+     - 51.90
+     - 56.38
+     - 48.5
+     - 53.66
+   * - R5 crossing
+     - 50.97
+     - 54.83
+     - not run
+     - 71.26
+
 A wider pair raises gm and with it the 1 kHz PSRR and the load's offset share,
 but its capacitance on c1 and c2 and the Miller capacitor set the phase
 margin, and at fast, 125 C a low VSG left no drain headroom over a 40u load
