@@ -396,8 +396,8 @@ named in section 6.6.
      - A trimmed error under about 0.05 mV is read without its unit's
        prefix and voids vref_trim.
      - The tc bench lists vref_error_mv in as_printed.
-     - vref_trim at every corner in signoff run; `make corners` trims
-       samples as close as 0.007 mV
+     - vref_trim and vref_trim_mismatch in signoff run, where one sample
+       at tt trimmed to 0.013 mV and was read as such
 
 6.2 Corners and mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
