@@ -513,18 +513,19 @@ spread before (tables/contributors_first_cut_*.txt) and after
 The amplifier sets most of the TC spread and the PTAT core most of the code
 spread. The samples are not paired between rows: switching one block off
 changes the kit's draws of the others, so the rows do not add in quadrature.
-With only the amplifier's input pair switched off, the untrimmed sigma moved
-from 23.5 to 15.0 mV in a 30-sample run, more than the pair's own 0.40 mV of
-offset can give. The TC spread that the amplifier adds fell from about 5.8 to
+With only the amplifier's input pair switched off, the untrimmed sigma at
+code 32 moved from 23.5 to 15.0 mV (bench/offset.sp, 30 samples at tt, on the
+first-cut amplifier), more than the pair's own 0.40 mV of offset can give. The TC spread that the amplifier adds fell from about 5.8 to
 about 4.1 ppm/C sigma, in line with its offset.
 6.4 Amplifier offset, PSRR and phase margin (R4, R5)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The amplifier's offset was read as v(c2) - v(c1) at the operating point of
-the whole reference, over the 30 samples at tt, and the loop and psrr benches
-were run at the three corners and at the crossings of bench/crossings.toml.
-All runs in this section are `signoff sim --schematic` on netlists that
-differ only in lunagap_amp. In the first cut the input pair gave 0.40 mV and
+the whole reference, over the 30 samples at tt (bench/offset.sp, `signoff sim
+bench/corners.toml offset --corner tt --schematic --samples 30`), and the loop
+and psrr benches were run at the three corners and at the crossings of
+bench/crossings.toml. All runs in this section are `signoff sim --schematic`
+on netlists that differ only in lunagap_amp. In the first cut the input pair gave 0.40 mV and
 the load 0.35 mV of the 0.58 mV sigma (each alone, the other with mm_ok = 0).
 The load's share falls as 1/L at a fixed current and the pair's as one over
 the square root of its area, but a longer load lowers the mirror pole at d1

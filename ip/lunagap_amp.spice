@@ -16,14 +16,16 @@ xm_tail  tail  bias  vdd  vdd sg13_hv_pmos w=4u l=2u
 * ------------------------------------------------------------------------------
 * first stage
 * ------------------------------------------------------------------------------
-* Input pair 160u/10u: 1600 um2 each for 0.42 mV sigma of offset (0.58 mV at
-* 400 um2), and W/L of 16 near weak inversion, where its gm also shrinks the
-* load's share of the offset. More area loads c1 and c2 and costs phase margin.
+* Input pair 160u/10u: 1600 um2 each, for an amplifier offset of 0.42 mV sigma
+* (0.58 mV with 40u/10u, offset.sp), and W/L of 16 near weak inversion, where
+* its gm also shrinks the load's share. More area loads c1 and c2 and costs
+* phase margin.
 xm_inn   d1    inn   tail vdd sg13_hv_pmos w=160u l=10u
 xm_inp   o1    inp   tail vdd sg13_hv_pmos w=160u l=10u
 * Load 15u/20u. Its offset share falls as 1/L, but a longer load pulls the
 * mirror pole at d1 into the loop's crossover and raises d1 above the pair's
-* drain headroom at fast, 125 C (40u lost the operating point there).
+* drain headroom at fast, 125 C (an 80u/6u pair over 10u/40u lost the
+* operating point there).
 xn_l1    d1    d1    vss  vss sg13_hv_nmos w=15u l=20u
 xn_l2    o1    d1    vss  vss sg13_hv_nmos w=15u l=20u
 

@@ -80,16 +80,17 @@ with the kit's self-heating, because the extraction does not carry selft=0. On t
 selft=0 removed the slow_cold TC is also 15.31 ppm/C: the slight heating moves Vref at 27 C enough
 to change the trimmed code there from 27 to 28.
 
-Every planted fault is caught: R3 ten times too large by tc_typical (168.30 ppm/C), a Miller
+Every planted fault is caught in the two sign-off runs above: R3 ten times too large by tc_typical (168.30 ppm/C), a Miller
 capacitor a tenth of its size by phase_margin (-80.79 deg), and one Q2 unit left unwired in the
 layout by lvs (4 npn13g2 groups in the layout against 3 in the schematic).
 
 The Vref target of the datasheet is 1.0340 V (bench/trim_search.inc). Untrimmed, code 32 gives
-1.0343 V at tt and the trim range is 121 mV in steps of 1.92 mV. Over the 90 mismatch samples of
-`make corners` one fast_hot sample trims to code 63 and ends 4.15 mV from the target; the string
-holds 2.2 to 2.9 sigma of the code spread at each corner (signoff/pending). The vref pin's DC
-output resistance is 0.78 to 1.89 Mohm (`signoff sim bench/corners.toml leakage`), so vref takes
-no DC load.
+1.0343 V at tt, and the 63 steps of 1.92 mV span 121 mV (`make corners`, schematic). Over its 90
+mismatch samples one fast_hot sample trims to code 63 and ends 4.15 mV from the target, and the
+string holds 2.17 to 2.91 sigma of the code spread at each corner (signoff/pending). The
+amplifier's input offset is 0.418 mV sigma at tt (`signoff sim bench/corners.toml offset
+--schematic --samples 30`). The vref pin's DC output resistance is 0.78 to 1.89 Mohm on the
+extracted core (`signoff sim bench/corners.toml leakage`), so vref takes no DC load.
 
 Vref over temperature at the three corners is drawn in doc/vref_temperature.png
 (`python3 -m lunagap.plots`).
