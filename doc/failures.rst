@@ -243,3 +243,22 @@ nodeset led back to the normal state. A quarter-size replica for the
 second-stage pull-up let the operating point fall into the zero-current state
 in some mismatch samples at tt. The cure was a shorter load (15u/20u), which
 lowers d1 and raises the mirror pole, with the two full-size replicas kept.
+
+21. Model decks voided by the extraction's warnings
+---------------------------------------------------
+
+The model's first core deck on the extracted core was refused because its log
+held thousands of lines of r3_cmc vmax warnings and singular-matrix warnings of
+the dummy npn13G2 units on the way to each operating point, and the model's
+deck runner failed on any line with the word warning. The decks of signoff
+carry the same lines. The model now fails only on errors, aborts, time-step
+and convergence failures, a transient operating point and unknown or missing
+models, and every row that it reads must be present and finite.
+
+22. Resistor units measured before their operating point
+--------------------------------------------------------
+
+The first rppd unit deck computed each unit's resistance from i(vr0) ahead of
+the `op` of each temperature, so ngspice had no current vector and the deck
+stopped. Each temperature step is now written as the change of temperature,
+then `op`, then the measurements, in one helper that every model deck uses.

@@ -87,7 +87,7 @@ def prepare_run(run_dir):
     return run_dir
 
 
-def run_deck(run_dir, name, text, outputs):
+def run_deck(run_dir, name, text, outputs, bad_log=BAD_LOG):
     run_dir = Path(run_dir)
     deck = run_dir / f"{name}.sp"
     log = run_dir / f"{name}.log"
@@ -102,7 +102,7 @@ def run_deck(run_dir, name, text, outputs):
 
     if result.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited with code {result.returncode}, see {log}")
-    bad = [line.strip() for line in result.stdout.splitlines() if BAD_LOG.search(line)]
+    bad = [line.strip() for line in result.stdout.splitlines() if bad_log.search(line)]
     if bad:
         raise SimulationError(f"{deck}: simulation reported a problem: {bad[0]!r} "
                               f"({len(bad)} such line(s)), see {log}")
