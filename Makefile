@@ -13,8 +13,8 @@ QUIET   := amp ptat output
 CROSS   := ss_cold_3v6,ss_hot,ff_cold,ff_hot_3v0,ff_passive_wcs,ss_passive_bcs,tt_res_bcs_cap_wcs
 SHORTEST := startup loop psrr tc trim noise
 
-.PHONY: all tables blocks typ layout layout-png rules corners contributors crossings test unit \
-        signoff pending clean
+.PHONY: all tables blocks typ layout layout-png rules corners contributors crossings model \
+        test unit signoff pending clean
 
 all: typ
 
@@ -51,11 +51,18 @@ typ:
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE   ?= python3
 
+# The kit's PCell library writes and deletes a fixed file in the temporary
+# folder while it loads, so each copy of the project gets its own folder to
+# keep two layout builds of the planted faults apart.
+LAYOUT_TMP   := $(CURDIR)/build/tmp
+KLAYOUT_ENV  := TMPDIR=$(LAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_PATH)
+
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/lunagap_core.py
+	@mkdir -p $(LAYOUT_TMP)
+	$(KLAYOUT_ENV) $(PYTHON_EXE) layout/lunagap_core.py
 
 layout-png: layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/picture.py
+	$(KLAYOUT_ENV) $(PYTHON_EXE) layout/picture.py
 
 # ------------------------------------------------------------------------------
 # Own measurement of LU.b and the wide-metal spacing on the drawn core
@@ -87,10 +94,32 @@ crossings:
 	 } > tables/crossings.txt; status=$$?; cat tables/crossings.txt; exit $$status
 
 # ------------------------------------------------------------------------------
+# Model records, outside CI
+# ------------------------------------------------------------------------------
+
+MODEL_RUN ?= build/model
+SAMPLES   ?= 1000
+MODEL_CORNERS := tt,slow_cold,fast_hot
+
+model: layout
+	@mkdir -p $(MODEL_RUN)
+	@{ echo "# written by make model, $$(date -u +%F): signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) (extracted core, other blocks schematic)"; \
+	   signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 3 --out $(MODEL_RUN)/extracted; \
+	 } > tables/model_tc.txt; status=$$?; cat tables/model_tc.txt; exit $$status
+	signoff sim $(CONFIG) model --corner tt --schematic --out $(MODEL_RUN)/schematic
+	signoff sim bench/corners.toml offset --corner tt --schematic --samples 300 -j 3 \
+	  --out $(MODEL_RUN)/offset
+	$(PYTHON) -m lunagap.model_yield $(MODEL_RUN)/extracted --samples $(SAMPLES) \
+	  --compare $(MODEL_RUN)/schematic --corners-record tables/corners.txt \
+	  --offset-run $(MODEL_RUN)/offset --command "make model"
+	signoff sim bench/model.toml model_noise --corner $(MODEL_CORNERS) -j 3 --out $(MODEL_RUN)/noise
+	$(PYTHON) -m lunagap.noise_model record $(MODEL_RUN)/noise --out tables/model_noise.txt
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: unit pending rules signoff
+test: unit pending rules signoff datasheet-check
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -105,3 +134,26 @@ pending:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# RUN=DIR takes an existing signoff run folder of lunagap in place of a fresh
+# run, as CI does with its own build/signoff/lunagap.
+
+RUN              ?=
+DATASHEET_RUN    := $(if $(RUN),$(RUN),build/datasheet/run)
+DATASHEET_TABLES ?= tables
+DATASHEET_DOC    ?= doc
+
+.PHONY: datasheet datasheet-check
+
+datasheet: $(if $(RUN),,layout)
+	$(if $(RUN),,signoff run $(CONFIG) -j $(JOBS) --out $(DATASHEET_RUN))
+	signoff sim bench/corners.toml leakage --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/datasheet/leakage
+	$(PYTHON) -m lunagap.datasheet --run $(DATASHEET_RUN) --leakage build/datasheet/leakage \
+	  --tables $(DATASHEET_TABLES) --out $(DATASHEET_DOC)
+
+# The datasheet made again from the sign-off run of make test, into build/
+datasheet-check:
+	$(MAKE) datasheet RUN=build/signoff/lunagap DATASHEET_DOC=build/datasheet/doc

@@ -25,5 +25,10 @@ if abs(frequency[60] / 1e4 - 1) < 1e-6
 else
   echo "noise: no point at 10 kHz"
 end
+
+* spectrum for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end

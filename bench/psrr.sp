@@ -16,5 +16,10 @@ option temp = $corner_temp
 ac dec 20 10 1e6
 let rejection = vdb(vdd) - vdb(vref)
 meas ac psrr_1k_db find rejection at=1e3
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curve.txt rejection
 .endc
 .end

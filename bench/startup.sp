@@ -26,6 +26,12 @@ option temp = $corner_temp
 op
 let final = v(vref)
 set final = "$&final"
+
+* regulated value and transient for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup_final.txt v(vref)
+
 let final_error_pct = 100 * abs(v(vref) - $target) / $target
 print final_error_pct
 set final_error_pct = "$&final_error_pct"
@@ -83,6 +89,7 @@ set step_max = "$&step_max"
 * gates and capacitors hold, as high as 7.7 V (ff, res and cap wcs, -40 C), and
 * the settling time then measured their discharge.
 tran 0.1u $stop 0 $step_max uic
+wrdata startup_vref.txt v(vref)
 
 * last time outside 1% of the final value, from the end of the ramp
 let outside = (v(vref) gt 1.01 * $final) | (v(vref) lt 0.99 * $final)

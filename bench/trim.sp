@@ -16,6 +16,11 @@ op
 let supply = v(vsup)
 set supply = "$&supply"
 
+* curve for the datasheet, one line a code
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+
 * vref relative to 1 V in mV keeps the echoed digits
 set step_max = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
@@ -27,6 +32,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   end
   op
   let now = 1000 * (v(vref) - 1)
+
+  * datasheet curve
+  let trim_code = $code
+  setscale trim_code
+  wrdata trim_curve.txt v(vref)
+  unset wr_vecnames
+
   if $code = 0
     set first = "$&now"
   else

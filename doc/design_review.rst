@@ -353,7 +353,7 @@ named in section 6.6.
        1.92 mV step and a 121 mV range, and the amplifier offset is cut.
      - `make corners`, section 6.2: still one fast_hot sample of 90 at code
        63, 4.15 mV from the target; open in signoff/pending with the
-       headroom per corner
+       headroom per corner and the model's 1,000-sample yield (section 7.2)
    * - R2
      - In some samples the largest step is above 2 mV.
      - The step is stated as typical and worst sample.
@@ -735,3 +735,185 @@ npn13g2 against 3 in the schematic and 83 nets against 80. The two circuit
 faults were caught in `signoff run signoff/lunagap.toml` on the extracted
 core: R3 ten times too large by tc_typical (168.30 ppm/C) and a Miller
 capacitor a tenth of its size by phase_margin (-80.79 deg).
+
+7. Model
+--------
+
+The model (lunagap/model.py) predicts the trimmed Vref(T) from measured terms:
+
+.. code-block:: text
+
+    Vref(T) = VBE3(T) + N(T) (R2(code) / R1) dV(T) + R3 IC3 / beta(T)
+
+Every term is taken at the corner that signoff sets, on the netlist that
+signoff hands the command bench, which holds the extracted core. The counts
+and geometries of the rppd units of R1, R2a, the string and R3, the Q1, Q2 and
+Q3 units and the mirror's output units are read from that netlist, so a slip
+in any of them moves the model. One unit of each rppd geometry is measured
+over temperature, and each resistor is the sum of its units. dV(T) = I(T) R1
+is taken from the core's own current through R1, and N(T) from the current
+through the string, both with the whole reference at code 32, so base
+currents, the mirror and the amplifier's systematic offset are in them.
+VBE3(T) and beta(T) come from one Q3 unit, diode-connected at its share of the
+output current, with the instance line of the netlist (the extracted units
+keep the kit's self-heating). The model then picks the code as the trim
+search at the pin does and computes the box TC.
+
+The command bench `model` runs these benches, then the whole reference through
+the tc deck in the same run, and prints both TCs. The agreement is close
+because the currents come from the core, so the model's own content is Q3's
+VBE and beta, the resistor values and the trim. The rows model_agreement (5
+ppm/C) and model_tc (40 ppm/C, the project's own) are judged at every corner,
+and the R3 ten-times fault is planted a second time against model_tc.
+
+7.1 Agreement
+~~~~~~~~~~~~~
+
+The following table holds the figures of `make model` (tables/model_tc.txt,
+extracted core, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 17 17 18
+
+   * - Corner
+     - Code, model / tc deck
+     - Vref at 27 C, model less tc deck
+     - TC, model (ppm/C)
+     - TC, tc deck (ppm/C)
+     - Difference (ppm/C)
+   * - tt
+     - 32 / 32
+     - 4.4 uV
+     - 5.826
+     - 5.853
+     - 0.027
+   * - slow_cold
+     - 28 / 28
+     - 9.3 uV
+     - 15.291
+     - 15.312
+     - 0.022
+   * - fast_hot
+     - 35 / 35
+     - 6.4 uV
+     - 12.118
+     - 12.124
+     - 0.007
+
+On the schematic at tt (`signoff sim signoff/lunagap.toml model --schematic`)
+the model gave 5.524 against 5.512 ppm/C.
+
+7.2 Trim yield
+~~~~~~~~~~~~~~
+
+The model draws the kit's mismatch for each part: a 10 % sigma of emitter area
+for every npn13G2 unit, the hv MOS VTH and mobility terms over sqrt(W L) for
+the mirror units and the amplifier's input pair and load at their measured
+gm/ID, and the rppd units with the sigma of a 200-unit mismatch run at the
+corner. The areas of Q1 and Q2 move dV as a PTAT term, Q3's area moves VBE3,
+the mirror units move dV and N, the pair and load give the offset, and the
+units move R2(code) / R1 and R3.
+
+Before the yield was quoted, 30 model samples at tt were compared with the 30
+transistor samples of `make corners` (tables/model_compare.txt). The TC
+figures agree (mean 9.14 against 9.72 ppm/C, sigma 4.39 against 4.59 ppm/C,
+worst 23.54 against 20.18 ppm/C), but the code spread did not (sigma 8.23
+against 12.53 codes). The untrimmed Vref at code 32 settled it. Over 300
+transistor samples of the offset deck at tt its sigma is 18.99 mV, against
+18.51 mV in 2000 model draws, and the amplifier offset 0.347 against 0.325
+mV. The first 30 of those 300 samples are the samples of `make corners`, and
+alone they give 23.31 mV, so the 30-sample record is a wide draw of the HBT
+areas, not a missing term. The same draws stand behind make contributors' runs
+with the output block quiet (12.7 codes), while the run with the amplifier
+quiet redraws the core's devices and gave 7.5 codes.
+
+The following table holds the 1,000-sample yield per corner (tables/
+model_yield.txt, seed 1, terms of the extracted core). A part is in the window
+when it trims within 1.5 mV of the 1.0340 V target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - In window (%)
+     - Codes (min / median / max)
+     - At an end code (%)
+     - TC mean (ppm/C)
+     - TC 99.7 % (ppm/C)
+     - TC worst (ppm/C)
+   * - tt
+     - 99.8
+     - 0 / 32 / 63
+     - 0.4
+     - 8.87
+     - 20.76
+     - 24.16
+   * - slow_cold
+     - 99.9
+     - 0 / 28 / 56
+     - 0.1
+     - 12.99
+     - 33.73
+     - 36.73
+   * - fast_hot
+     - 99.8
+     - 1 / 35 / 63
+     - 0.5
+     - 13.40
+     - 33.28
+     - 35.90
+
+Every part misses the window only at an end code, where the string runs out,
+and every TC is under 40 ppm/C. With an untrimmed sigma of 18.5 mV (9.6 steps) and the
+corners centred at codes 28 to 35, about 0.1 to 0.5 % of parts reach an end
+code, so a 90-sample record of `make corners` holds such a part by chance
+about once in four runs. The corners row of signoff/pending keeps this.
+
+7.3 Noise
+~~~~~~~~~
+
+The noise model (lunagap/noise_model.py) sums listed sources at vref, each a
+density from a single-device or single-block .noise bench at its bias in the
+core, times its small-signal transfer: the amplifier's input noise, the mirror
+units, the Q1, Q2 and Q3 units, R1, R2 and R3, and the filter's own resistors
+and gain. Each core source is a voltage at the tap behind the tap's source
+resistance, which the filter's measured gain takes to vref. The command bench
+`model_noise` (bench/model.toml) also runs the whole reference through .noise
+from 1 Hz to 1 MHz at the trimmed code. The following table holds the figures
+of tables/model_noise.txt (extracted core, at each corner's temperature).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - 10 kHz, model (nV/rtHz)
+     - 10 kHz, .noise (nV/rtHz)
+     - 10 Hz to 100 kHz, model / .noise (uVrms)
+     - Largest ratio, model over .noise
+   * - tt
+     - 36.04
+     - 35.87
+     - 24.79 / 24.74
+     - 1.006 at 5.0 kHz
+   * - slow_cold
+     - 22.11
+     - 22.07
+     - 19.26 / 19.23
+     - 1.004 at 2.5 kHz
+   * - fast_hot
+     - 73.59
+     - 72.64
+     - 33.10 / 33.01
+     - 1.013 at 10 kHz
+
+Over 10 Hz to 100 kHz the amplifier's input noise gives 52 to 53 % of the
+power at every corner, the flicker noise of the c2 mirror unit 24 to 27 %
+and the filter's resistors 8.5 to 12 %. At 10 kHz the filter's own noise
+leads at tt (69 %) and slow_cold (88 %), and at fast_hot the amplifier (41 %)
+and the filter (37 %) share it. The stretch row of 20 uVrms at tt therefore
+needs a quieter amplifier and c2 mirror unit, not a larger filter. Above 100
+kHz the sources that pass through the loop read high, because the model does
+not carry the loop's falling gain, and the filter leaves little of them there.

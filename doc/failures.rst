@@ -262,3 +262,12 @@ The first rppd unit deck computed each unit's resistance from i(vr0) ahead of
 the `op` of each temperature, so ngspice had no current vector and the deck
 stopped. Each temperature step is now written as the change of temperature,
 then `op`, then the measurements, in one helper that every model deck uses.
+
+23. Two fault builds that raced in the kit's PCell library
+----------------------------------------------------------
+
+With the R3 fault planted twice, signoff built both faulted layouts at the
+same time, and one build stopped because the kit's PCell library deletes a
+preprocessed module of a fixed name in the temporary folder after loading it,
+which the other build had already deleted. The fault gave no value. make
+layout now points TMPDIR at build/tmp of its own copy of the project.

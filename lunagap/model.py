@@ -19,7 +19,7 @@ import json
 import os
 import re
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -329,6 +329,7 @@ def core_bench(corner, core, amplifier, folder, r1, r2_full):
         echoes += [f"gm_{name}", f"id_{name}"]
         after += [f"let gm_{name} = @n.{path}.n{model_name}[gm]",
                   f"let id_{name} = abs(@n.{path}.n{model_name}[ids])"]
+    # code 32 on the pins
     control = [".control", "set num_threads=1", "set numdgt=10", "op",
                "let level = v(vsup)",
                "alter vc5 dc = $&level"]
@@ -536,7 +537,8 @@ def bench():
 
     print(f"code = {code}")
     print(f"code_transistor = {circuit_code}")
-    print(f"vref_27c_error_mv = {1e3 * (at_nominal(terms, vref(terms, circuit_code)) - at_nominal(terms, volts)):.4f}")
+    error = at_nominal(terms, vref(terms, circuit_code)) - at_nominal(terms, volts)
+    print(f"vref_27c_error_mv = {1e3 * error:.4f}")
     print(f"mirror_27c = {at_nominal(terms, terms.mirror):.5f}")
     print(f"beta3_27c = {at_nominal(terms, terms.beta3):.3f}")
     print(f"tc_transistor_ppm = {tc_circuit:.4f}")

@@ -16,6 +16,8 @@ rhigh and cap_cmim low-pass filter drives the pin. The design follows the expone
 curvature compensation of "SiGe BiCMOS Precision Voltage References for Extreme Temperature
 Range Electronics" (Najafizadeh, Zhu, Krithivasan, Cressler et al.), Section III.
 
+The datasheet is doc/datasheet.rst, written by `make datasheet` from a sign-off run.
+
 ## 1. Block diagram
 
     vdd ─┬──────────────────┬──────────────────────────────────────┐
@@ -71,7 +73,8 @@ corners, the 30 mismatch samples at tt and the rows' temperatures, supplies and 
 | startup_final            | 1 %         | 0.20 at fast_hot, 125 C               | not run                                | met    |
 | vce_max                  | 1.2 V       | 0.80 at slow_cold, -40 C              | not run                                | met    |
 | phase_margin             | 45 deg      | 53.66 at fast_hot, -40 C, 3.0 V       | 53.68 (loop --schematic)               | met    |
-| model_agreement          | 5 ppm/C     | no model yet                          | no model yet                           | open   |
+| model_agreement          | 5 ppm/C     | 0.027 at tt, 0.022 slow_cold, 0.007 fast_hot (make model) | 0.012 at tt (make model)   | met    |
+| model_tc (own row)       | 40 ppm/C    | 15.29 slow_cold, 12.12 fast_hot, 5.83 tt (make model) | 5.52 at tt (make model)     | met    |
 
 The drawn core meets its own rows in `signoff run signoff/lunagap_core.toml` (SIGNOFF PASS): no DRC
 violation, an LVS match of 349 devices and 70 ports, and tc_core of 5.85 / 15.31 / 12.12 ppm/C at
@@ -82,7 +85,8 @@ to change the trimmed code there from 27 to 28.
 
 Every planted fault is caught in the two sign-off runs above: R3 ten times too large by tc_typical (168.30 ppm/C), a Miller
 capacitor a tenth of its size by phase_margin (-80.79 deg), and one Q2 unit left unwired in the
-layout by lvs (4 npn13g2 groups in the layout against 3 in the schematic).
+layout by lvs (4 npn13g2 groups in the layout against 3 in the schematic). The R3 fault is
+planted a second time against the model's own row model_tc.
 
 The Vref target of the datasheet is 1.0340 V (bench/trim_search.inc). Untrimmed, code 32 gives
 1.0343 V at tt, and the 63 steps of 1.92 mV span 121 mV (`make corners`, schematic). Over its 90
@@ -123,6 +127,8 @@ that wrote them in their first line:
 | make contributors   | tables/contributors_BLOCK.txt   | the same at tt with the mismatch of one block switched off      |
 | make crossings      | tables/crossings.txt            | each block's shortest bench at the crossing corners             |
 | make rules          | printed                         | own measurement of LU.b and the wide-metal spacing on the core  |
+| make model          | tables/model_*.txt              | model against the tc deck, 1,000-sample trim yield, noise spectrum against .noise |
+| make datasheet      | doc/datasheet.rst, doc/*.png    | the datasheet and its plots from a fresh sign-off run           |
 
 `make corners TRIM=N` applies code N in place of the trim search, and a code outside 0 to 63 is
 refused.
@@ -134,7 +140,7 @@ refused.
 | ip/      | one subcircuit a file: startup, ptat, amp, output, trim, filter, core, top |
 | bench/   | ngspice testbenches of the sign-off rows; bench/blocks/ holds block benches |
 | layout/  | KLayout script of the drawn core and its picture                         |
-| lunagap/ | box-method TC, bow ratio, device tables, R3 sizing, netlist generators   |
+| lunagap/ | box-method TC, bow ratio, device tables, R3 sizing, netlist generators, the model, the datasheet |
 | tables/  | generated device tables and the records of the long runs                 |
 | tests/   | pytest tests, test inputs (cases/) and planted faults (faults/)          |
 | signoff/ | configuration, locked limits and the open list (pending)                 |
