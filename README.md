@@ -92,8 +92,8 @@ The Vref target of the datasheet is 1.0340 V (bench/trim_search.inc). Untrimmed,
 1.0343 V at tt, and the 63 steps of 1.92 mV span 121 mV (`make corners`, schematic). Over its 90
 mismatch samples one fast_hot sample trims to code 63 and ends 4.15 mV from the target, and the
 string holds 2.17 to 2.91 sigma of the code spread at each corner (signoff/pending). The
-amplifier's input offset is 0.418 mV sigma at tt (`signoff sim bench/corners.toml offset
---schematic --samples 30`). The vref pin's DC output resistance is 0.78 to 1.89 Mohm on the
+amplifier's input offset is 0.418 mV sigma at tt over 30 samples (`signoff sim bench/corners.toml
+offset --schematic --samples 30`) and 0.347 mV over 300 (`make model`, schematic). The vref pin's DC output resistance is 0.78 to 1.89 Mohm on the
 extracted core (`signoff sim bench/corners.toml leakage`), so vref takes no DC load.
 
 Vref over temperature at the three corners is drawn in doc/vref_temperature.png
