@@ -802,7 +802,13 @@ extracted core, other blocks schematic).
      - 0.007
 
 On the schematic at tt (`signoff sim signoff/lunagap.toml model --schematic`)
-the model gave 5.524 against 5.512 ppm/C.
+the model gave 5.524 against 5.512 ppm/C. The sign-off run of `make datasheet`
+(`signoff run signoff/lunagap.toml`, build/datasheet/run) gave the same
+model_agreement and model_tc figures, every other figure equal to the run of
+section 6.6, and SIGNOFF PASS. In that run the R3 ten-times fault failed
+model_tc with 79.83 to 322.24 ppm/C over the three corners, besides
+tc_typical with 168.30 ppm/C, so the fault moves the model's figure as it
+moves the circuit's.
 
 7.2 Trim yield
 ~~~~~~~~~~~~~~

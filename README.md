@@ -45,7 +45,8 @@ The pins are listed in the following table.
 ## 2. Results
 
 The following table holds the figures of `signoff run signoff/lunagap.toml` made on 2026-12-25 on
-the committed netlists (report in build/signoff/lunagap). Its decks ran the extracted core
+the committed netlists by `make datasheet` (report in build/datasheet/run), which ended SIGNOFF
+PASS with every row met and every planted fault caught. Its decks ran the extracted core
 (lunagap_core, drawn by layout/lunagap_core.py) with the amplifier, start-up, selector and filter
 as schematics. signoff prints each row of this models configuration as "met on the schematic"; the
 decks probe the flat nets of the extraction, and their TC figures equal those of tc_core in
@@ -73,8 +74,8 @@ corners, the 30 mismatch samples at tt and the rows' temperatures, supplies and 
 | startup_final            | 1 %         | 0.20 at fast_hot, 125 C               | not run                                | met    |
 | vce_max                  | 1.2 V       | 0.80 at slow_cold, -40 C              | not run                                | met    |
 | phase_margin             | 45 deg      | 53.66 at fast_hot, -40 C, 3.0 V       | 53.68 (loop --schematic)               | met    |
-| model_agreement          | 5 ppm/C     | 0.027 at tt, 0.022 slow_cold, 0.007 fast_hot (make model) | 0.012 at tt (make model)   | met    |
-| model_tc (own row)       | 40 ppm/C    | 15.29 slow_cold, 12.12 fast_hot, 5.83 tt (make model) | 5.52 at tt (make model)     | met    |
+| model_agreement          | 5 ppm/C     | 0.027 at tt, 0.022 slow_cold, 0.007 fast_hot | 0.012 at tt (`make model`)      | met    |
+| model_tc (own row)       | 40 ppm/C    | 15.29 slow_cold, 12.12 fast_hot, 5.83 tt | 5.52 at tt (`make model`)          | met    |
 
 The drawn core meets its own rows in `signoff run signoff/lunagap_core.toml` (SIGNOFF PASS): no DRC
 violation, an LVS match of 349 devices and 70 ports, and tc_core of 5.85 / 15.31 / 12.12 ppm/C at
@@ -86,7 +87,8 @@ to change the trimmed code there from 27 to 28.
 Every planted fault is caught in the two sign-off runs above: R3 ten times too large by tc_typical (168.30 ppm/C), a Miller
 capacitor a tenth of its size by phase_margin (-80.79 deg), and one Q2 unit left unwired in the
 layout by lvs (4 npn13g2 groups in the layout against 3 in the schematic). The R3 fault is
-planted a second time against the model's own row model_tc.
+planted a second time against the model's own row model_tc, which it fails with 79.83 to
+322.24 ppm/C (signoff run of `make datasheet`).
 
 The Vref target of the datasheet is 1.0340 V (bench/trim_search.inc). Untrimmed, code 32 gives
 1.0343 V at tt, and the 63 steps of 1.92 mV span 121 mV (`make corners`, schematic). Over its 90
