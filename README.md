@@ -46,7 +46,8 @@ The pins are listed in the following table.
 
 The following table holds the figures of `signoff run signoff/lunagap.toml` made on 2026-12-25 on
 the committed netlists by `make datasheet` (report in build/datasheet/run), which ended SIGNOFF
-PASS with every row met and every planted fault caught. Its decks ran the extracted core
+PASS with every binding row met (the stretch row noise_integrated_stretch is missed) and every
+planted fault caught. Its decks ran the extracted core
 (lunagap_core, drawn by layout/lunagap_core.py) with the amplifier, start-up, selector and filter
 as schematics. signoff prints each row of this models configuration as "met on the schematic"; the
 decks probe the flat nets of the extraction, and their TC figures equal those of tc_core in
