@@ -261,7 +261,7 @@ models, and every row that it reads must be present and finite.
 The first rppd unit deck computed each unit's resistance from i(vr0) ahead of
 the `op` of each temperature, so ngspice had no current vector and the deck
 stopped. Each temperature step is now written as the change of temperature,
-then `op`, then the measurements, in one helper that every model deck uses.
+then `op`, then the measurements, in one function that every model deck uses.
 
 23. Two fault builds that raced in the kit's PCell library
 ----------------------------------------------------------
