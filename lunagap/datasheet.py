@@ -21,7 +21,7 @@ import sys
 import textwrap
 import tomllib
 
-from lunagap import plots
+from lunagap import model, netlist, plots
 from lunagap.boxtc import NUMBER, SweepError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -39,9 +39,6 @@ YIELD_COLUMNS = ("corner", "samples", "in_window_pct", "code_min", "code_median"
 NOISE_COLUMNS = ("corner", "frequency_hz", "model_nv_rthz", "transistor_nv_rthz")
 CORNERS_COLUMNS = ("corner", "sample", "code", "vref_c32_v", "vref_27c_v", "error_mv",
                    "tc_ppm", "step_mv", "status")
-
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-               "meg": 1e6, "g": 1e9}
 
 # parameter names of the datasheet, by row of the configuration
 PARAMETERS = {
@@ -92,10 +89,10 @@ def parse_number(text, where):
 
 
 def spice_value(text, where):
-    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    if match is None:
-        raise DatasheetError(f"{where}: {text!r} is not a SPICE value")
-    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+    try:
+        return netlist.number(text)
+    except netlist.NetlistError:
+        raise DatasheetError(f"{where}: {text!r} is not a SPICE value") from None
 
 
 def number(value, digits=4):
@@ -390,17 +387,11 @@ def limit_text(spec):
     return text + " (stretch)" * bool(spec.get("stretch"))
 
 
-def read_target(path):
-    path = pathlib.Path(path)
+def read_target(root):
     try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: not found") from None
-    found = re.findall(r"^\.param\s+vref_target\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise DatasheetError(f"{path}: .param vref_target found {len(found)} times, expected once")
-    parse_number(found[0], f"{path}: vref_target")
-    return found[0]
+        return f"{model.datasheet_target(root):.4f}"
+    except model.ModelError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_load(path):
@@ -619,7 +610,7 @@ def gather(run_folder, leakage_folder, tables, config=CONFIG, root=ROOT):
         codes=per_corner(spec / "tc", "", "code"),
         vref_code32=per_corner(spec / "trim", "_temp_27", "vref_code32_v"),
         range_mv=per_corner(spec / "trim", "_temp_27", "range_mv"),
-        target=read_target(root / TRIM_SEARCH),
+        target=read_target(root),
         load_f=read_load(root / PINS),
         pending=read_pending(root / PENDING),
         model_yield=read_record(tables / "model_yield.txt", YIELD_COLUMNS),

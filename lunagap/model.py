@@ -267,10 +267,14 @@ def defined_cells(netlist):
 
 def datasheet_target(root=ROOT):
     path = Path(root) / "bench" / "trim_search.inc"
-    match = TARGET.search(path.read_text())
-    if match is None:
-        raise ModelError(f"{path}: no '.param vref_target = VALUE' line")
-    return float(match.group(1))
+    try:
+        found = TARGET.findall(path.read_text())
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read ({error})") from None
+    if len(found) != 1:
+        raise ModelError(f"{path}: {len(found)} lines '.param vref_target = VALUE', "
+                         f"expected one")
+    return float(found[0])
 
 
 # ------------------------------------------------------------------------------

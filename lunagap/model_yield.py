@@ -13,6 +13,7 @@ from RUN/spec/model/CORNER/model/terms.json.
 import argparse
 import datetime
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -259,7 +260,6 @@ def main(argv=None):
     try:
         if arguments.samples < 30:
             raise ModelError(f"{arguments.samples} samples is too few for a yield, use 30 or more")
-        import os
         models = kit_models(os.environ.get("PDK_ROOT", ""))
         area_sigma = hbt_area_sigma(models)
         mos = mos_sigmas(models)

@@ -272,16 +272,17 @@ def resistance(chain, unit_values):
         raise NetlistError(f"no value for the rppd geometry {error.args[0]}") from None
 
 
-_UNIT = re.compile(r"^([0-9.]+(?:[eE][+-]?[0-9]+)?)([a-zA-Z]*)$")
-_SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "k": 1e3}
+_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkg])?")
+_SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+          "meg": 1e6, "g": 1e9}
 
 
 def number(text):
-    """A SPICE number with its scale letter, as in w=0.5u."""
-    match = _UNIT.match(text.strip())
-    if match is None or match.group(2).lower()[:1] not in _SCALE:
+    """A SPICE number with its scale, as in w=0.5u or 1meg."""
+    match = _NUMBER.fullmatch(text.strip().lower())
+    if match is None:
         raise NetlistError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * _SCALE[match.group(2).lower()[:1]]
+    return float(match.group(1)) * _SCALE[match.group(2)]
 
 
 # ------------------------------------------------------------------------------

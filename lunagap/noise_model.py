@@ -277,30 +277,42 @@ def figures(frequency, modelled, simulated):
 # deck results
 # ------------------------------------------------------------------------------
 
-def read_columns(path, names):
-    """Columns of a wrdata file with vector names, each checked to be finite."""
+def read_table(path):
+    """Header and finite rows of a text table, '#' lines skipped."""
     path = Path(path)
     try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        text = path.read_text()
     except OSError as error:
         raise NoiseError(f"{path}: cannot read ({error})") from None
+    lines = [line.split() for line in text.splitlines()
+             if line.strip() and not line.startswith("#")]
     if not lines:
-        raise NoiseError(f"{path}: empty")
+        raise NoiseError(f"{path}: no header line")
     header = lines[0]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise NoiseError(f"{path}: no column {', '.join(missing)}")
+    if len(set(header)) != len(header):
+        raise NoiseError(f"{path}: a column is named twice")
     rows = []
-    for fields in lines[1:]:
+    for number, fields in enumerate(lines[1:], start=1):
         if len(fields) != len(header):
-            raise NoiseError(f"{path}: a row has {len(fields)} fields, expected {len(header)}")
+            raise NoiseError(f"{path}: data line {number} has {len(fields)} fields, "
+                             f"expected {len(header)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
-            raise NoiseError(f"{path}: a row holds a non-number: {' '.join(fields)}") from None
+            raise NoiseError(f"{path}: data line {number} holds a non-number: "
+                             f"{' '.join(fields)!r}") from None
     table = np.array(rows, dtype=float).reshape(-1, len(header))
     if not np.all(np.isfinite(table)):
         raise NoiseError(f"{path}: a value is not finite")
+    return header, table
+
+
+def read_columns(path, names):
+    """Named columns of a wrdata file with vector names."""
+    header, table = read_table(path)
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise NoiseError(f"{path}: no column {', '.join(missing)}")
     return {name: table[:, header.index(name)] for name in names}
 
 
@@ -537,37 +549,14 @@ def write_spectrum(path, frequency, modelled, simulated, sources, comments=()):
 
 def read_spectrum(path):
     """The columns of a noise_spectrum.txt, in Hz and V/rtHz."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise NoiseError(f"{path}: cannot read ({error})") from None
-    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
-    if not lines:
-        raise NoiseError(f"{path}: no header line")
-    header = lines[0].split()
+    header, table = read_table(path)
+    columns = {name: table[:, index] for index, name in enumerate(header)}
     missing = [name for name in COLUMNS if name not in header]
     if missing:
         raise NoiseError(f"{path}: no column {', '.join(missing)}")
-    if len(set(header)) != len(header):
-        raise NoiseError(f"{path}: a column is named twice")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise NoiseError(f"{path}: data line {number - 1} has {len(fields)} fields, "
-                             f"expected {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise NoiseError(f"{path}: data line {number - 1} holds a non-number: "
-                             f"{line.strip()!r}") from None
-    if len(rows) < 2:
-        raise NoiseError(f"{path}: {len(rows)} data lines, a spectrum needs more")
-    table = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(table)):
-        raise NoiseError(f"{path}: a value is not finite")
-    columns = {name: table[:, index] for index, name in enumerate(header)}
+    if len(columns["frequency_hz"]) < 2:
+        raise NoiseError(f"{path}: {len(columns['frequency_hz'])} data lines, a spectrum "
+                         f"needs more")
     frequency = columns["frequency_hz"]
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise NoiseError(f"{path}: the frequencies do not rise from above zero")
@@ -602,7 +591,7 @@ def temperature_index(terms, temp_c):
 def bench():
     corner = model.Corner.from_environment()
     temp_c = corner_temperature()
-    core, terms = model.measure(corner)
+    core, terms = model.measure(corner, spread=False)
     code = model.trim_code(terms, model.datasheet_target())
     index = temperature_index(terms, temp_c)
     folder = prepare_run(corner.folder / "noise")

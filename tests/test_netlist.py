@@ -4,7 +4,7 @@
 
 import pytest
 
-from lunagap.netlist import Core, NetlistError, resistance
+from lunagap.netlist import Core, NetlistError, number, resistance
 
 PORTS = "vdd vss pgate pcas c1 c2 top " + " ".join(f"tap{code}" for code in range(63))
 UNIT = "vss rppd w=2u l=0.5u b=0"
@@ -104,3 +104,15 @@ def test_code_out_of_range_fails(tmp_path):
     core = read(tmp_path, small_core())
     with pytest.raises(NetlistError, match="not a code"):
         core.r2(64)
+
+
+@pytest.mark.parametrize("text, value", [("0.5u", 0.5e-6), ("39.1u", 39.1e-6), ("1meg", 1e6),
+                                         ("2m", 2e-3), ("2p", 2e-12), ("10", 10.0)])
+def test_spice_numbers(text, value):
+    assert number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["0.5x", "u", "1.2.3u", ""])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(NetlistError, match="not a SPICE number"):
+        number(text)
