@@ -6,3 +6,4 @@
 .include $ROOT/ip/lunagap_amp.spice
 .include $ROOT/ip/lunagap_trim.spice
 .include $ROOT/ip/lunagap_filter.spice
+.include $ROOT/ip/lunagap_r3sel.spice

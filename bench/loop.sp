@@ -36,6 +36,14 @@ rc2    code2 0     1k
 rc3    code3 0     1k
 rc4    code4 0     1k
 rc5    code5 0     1k
+rc6    code6 0     1k
+
+* curvature code at its default 5, 1 kohm to the supply or to 0 V
+rr0    r3code0 vdd 1k
+rr1    r3code1 0   1k
+rr2    r3code2 vdd 1k
+rr3    r3code3 0   1k
+rr4    r3code4 0   1k
 
 cload  vref  0     2p
 
@@ -50,13 +58,33 @@ xcore  vdd 0 pgate pcas c1 c2 top tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
 + tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44
 + tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56
-+ tap57 tap58 tap59 tap60 tap61 tap62 lunagap_core
-xtrim  vdd 0 code0 code1 code2 code3 code4 code5 tap0 tap1 tap2 tap3 tap4
-+ tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17
-+ tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29
-+ tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41
-+ tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53
-+ tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 top sel lunagap_trim
++ tap57 tap58 tap59 tap60 tap61 tap62 tap63 tap64 tap65 tap66 tap67 tap68
++ tap69 tap70 tap71 tap72 tap73 tap74 tap75 tap76 tap77 tap78 tap79 tap80
++ tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90 tap91 tap92
++ tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104
++ tap105 tap106 tap107 tap108 tap109 tap110 tap111 tap112 tap113 tap114 tap115
++ tap116 tap117 tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126
++ x r3tap1 r3tap2 r3tap3 r3tap4 r3tap5 r3tap6 r3tap7 r3tap8 r3tap9 r3tap10
++ r3tap11 r3tap12 r3tap13 r3tap14 r3tap15 r3tap16 r3tap17 r3tap18 r3tap19
++ r3tap20 r3tap21 r3tap22 r3tap23 r3tap24 r3tap25 r3tap26 r3tap27 r3tap28
++ r3tap29 r3tap30 r3tap31 b3 lunagap_core
+xtrim  vdd 0 code0 code1 code2 code3 code4 code5 code6 tap0 tap1 tap2 tap3
++ tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28
++ tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40
++ tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52
++ tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 tap64
++ tap65 tap66 tap67 tap68 tap69 tap70 tap71 tap72 tap73 tap74 tap75 tap76
++ tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88
++ tap89 tap90 tap91 tap92 tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100
++ tap101 tap102 tap103 tap104 tap105 tap106 tap107 tap108 tap109 tap110 tap111
++ tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122
++ tap123 tap124 tap125 tap126 top sel lunagap_trim
+xr3sel vdd 0 r3code0 r3code1 r3code2 r3code3 r3code4 x r3tap1 r3tap2 r3tap3
++ r3tap4 r3tap5 r3tap6 r3tap7 r3tap8 r3tap9 r3tap10 r3tap11 r3tap12 r3tap13
++ r3tap14 r3tap15 r3tap16 r3tap17 r3tap18 r3tap19 r3tap20 r3tap21 r3tap22
++ r3tap23 r3tap24 r3tap25 r3tap26 r3tap27 r3tap28 r3tap29 r3tap30 r3tap31 b3
++ lunagap_r3sel
 xfilt  sel vref 0 lunagap_filter
 
 * wire loads of the top cell

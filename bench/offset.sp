@@ -1,6 +1,6 @@
 lunagap offset: amplifier input offset and untrimmed vref at the operating point
 * ------------------------------------------------------------------------------
-* offset.sp   amplifier offset as v(c2) - v(c1), code 32
+* offset.sp   amplifier offset as v(c2) - v(c1), code 64
 * ------------------------------------------------------------------------------
 * The loop forces c2 onto c1 up to the amplifier's input offset, so their
 * difference is that offset. Probes the schematic core (--schematic).
@@ -17,10 +17,10 @@ set num_threads=1
 option temp = 27
 op
 let supply = v(vsup)
-alter vc5 dc = $&supply
+alter vc6 dc = $&supply
 op
 let vos_mv = 1000 * (v(xdut.c2) - v(xdut.c1))
-let vref_code32_v = v(vref)
-print vos_mv vref_code32_v
+let vref_code64_v = v(vref)
+print vos_mv vref_code64_v
 .endc
 .end

@@ -39,8 +39,8 @@ let vce_dc = vecmax(v(xdut.c1))
 if v(xdut.c2) - v(xdut.xcore.xptat_e2) > vce_dc
   let vce_dc = v(xdut.c2) - v(xdut.xcore.xptat_e2)
 end
-if v(xdut.xcore.xout_x) > vce_dc
-  let vce_dc = v(xdut.xcore.xout_x)
+if v(xdut.x) > vce_dc
+  let vce_dc = v(xdut.x)
 end
 set vce_dc = "$&vce_dc"
 
@@ -68,6 +68,32 @@ end
 let bit = floor($best / 32) - 2 * floor($best / 64)
 if bit > 0
   alter @vc5[pwl] = [ 0 0 $ramp $supply ]
+end
+let bit = floor($best / 64) - 2 * floor($best / 128)
+if bit > 0
+  alter @vc6[pwl] = [ 0 0 $ramp $supply ]
+end
+
+* curvature code pins rise with the supply as well
+let bit = floor($r3_code / 1) - 2 * floor($r3_code / 2)
+if bit > 0
+  alter @vr0[pwl] = [ 0 0 $ramp $supply ]
+end
+let bit = floor($r3_code / 2) - 2 * floor($r3_code / 4)
+if bit > 0
+  alter @vr1[pwl] = [ 0 0 $ramp $supply ]
+end
+let bit = floor($r3_code / 4) - 2 * floor($r3_code / 8)
+if bit > 0
+  alter @vr2[pwl] = [ 0 0 $ramp $supply ]
+end
+let bit = floor($r3_code / 8) - 2 * floor($r3_code / 16)
+if bit > 0
+  alter @vr3[pwl] = [ 0 0 $ramp $supply ]
+end
+let bit = floor($r3_code / 16) - 2 * floor($r3_code / 32)
+if bit > 0
+  alter @vr4[pwl] = [ 0 0 $ramp $supply ]
 end
 
 * 1.2 ms after the ramp shows that vref stays settled. A 10 us ramp at
@@ -106,7 +132,7 @@ print settle_us
 
 let vce_q1 = vecmax(v(xdut.c1))
 let vce_q2 = vecmax(v(xdut.c2) - v(xdut.xcore.xptat_e2))
-let vce_q3 = vecmax(v(xdut.xcore.xout_x))
+let vce_q3 = vecmax(v(xdut.x))
 let vce_max_v = $vce_dc
 foreach vce vce_q1 vce_q2 vce_q3
   if $vce > vce_max_v

@@ -1,7 +1,6 @@
 * ------------------------------------------------------------------------------
 * tc_sweep.inc   supply, trim search and temperature sweep of the tc decks
 * ------------------------------------------------------------------------------
-* Needs the control variables r3_top and r3_base, the nets at both ends of R3.
 
 * supply, 10 ohm source impedance
 vsup   vsup  0     dc {vdd}
@@ -29,7 +28,7 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60
   option temp = $t
   dc vtsweep $t $t 1
   wrdata tc_sweep.txt v(vref)
-  let r3_drop = v($r3_top) - v($r3_base)
+  let r3_drop = v(xdut.x) - v(xdut.b3)
   wrdata bow_sweep.txt r3_drop
   unset wr_vecnames
 end

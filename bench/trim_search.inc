@@ -1,10 +1,11 @@
 * ------------------------------------------------------------------------------
 * trim_search.inc   27 C trim search at the vref pin
 * ------------------------------------------------------------------------------
-* Needs code pin sources vc0 to vc5 (0 V or the supply) and the node vref.
-* Leaves the trimmed code applied, the circuit at 27 C, the code in $best and
-* the corner temperature in $corner_temp. A trim_code of 0 to 63 applies
-* that code in place of the search (make corners TRIM=N).
+* Needs code pin sources vc0 to vc6 (0 V or the supply), the node r3node of
+* pins.inc and the node vref. Leaves the trimmed code applied, the circuit at
+* 27 C, the code in $best and the corner temperature in $corner_temp. A
+* trim_code of 0 to 127 applies that code in place of the search (make
+* corners TRIM=N).
 
 * corner temperature, read before the trim moves to 27 C
 btemp  tnode 0     v=temper
@@ -35,33 +36,39 @@ set target = "$&target"
 
 let fixed = v(fixed)
 if fixed >= 0
-  if (fixed > 63) | (fixed ne floor(fixed))
-    echo "trim: error: trim_code $&fixed is not a code from 0 to 63"
+  if (fixed > 127) | (fixed ne floor(fixed))
+    echo "trim: error: trim_code $&fixed is not a code from 0 to 127"
     quit 2
   end
 end
+let r3_code = v(r3node)
+if (r3_code < 0) | (r3_code > 31) | (r3_code ne floor(r3_code))
+  echo "trim: error: r3_code $&r3_code is not a code from 0 to 31"
+  quit 2
+end
+set r3_code = "$&r3_code"
 
 * untrimmed reference at the middle code, the first step of the search
 let k = 0
-foreach pin vc0 vc1 vc2 vc3 vc4 vc5
-  let level = $supply * (floor(32 / 2^k) - 2 * floor(32 / 2^(k + 1)))
+foreach pin vc0 vc1 vc2 vc3 vc4 vc5 vc6
+  let level = $supply * (floor(64 / 2^k) - 2 * floor(64 / 2^(k + 1)))
   alter $pin dc = $&level
   let k = k + 1
 end
 op
-let vref_code32_v = v(vref)
-print vref_code32_v
+let vref_code64_v = v(vref)
+print vref_code64_v
 
-* successive approximation, five more steps
+* successive approximation, six more steps
 set code = 0
 if v(vref) <= $target
-  set code = 32
+  set code = 64
 end
-foreach bit 16 8 4 2 1
+foreach bit 32 16 8 4 2 1
   let trial = $code + $bit
   set trial = "$&trial"
   let k = 0
-  foreach pin vc0 vc1 vc2 vc3 vc4 vc5
+  foreach pin vc0 vc1 vc2 vc3 vc4 vc5 vc6
     let level = $supply * (floor($trial / 2^k) - 2 * floor($trial / 2^(k + 1)))
     alter $pin dc = $&level
     let k = k + 1
@@ -75,10 +82,10 @@ end
 * neighbour check
 set best = $code
 let upper = $code + 1
-if upper < 64
+if upper < 128
   set upper = "$&upper"
   let k = 0
-  foreach pin vc0 vc1 vc2 vc3 vc4 vc5
+  foreach pin vc0 vc1 vc2 vc3 vc4 vc5 vc6
     let level = $supply * (floor($code / 2^k) - 2 * floor($code / 2^(k + 1)))
     alter $pin dc = $&level
     let k = k + 1
@@ -87,7 +94,7 @@ if upper < 64
   let below = abs(v(vref) - $target)
   set below = "$&below"
   let k = 0
-  foreach pin vc0 vc1 vc2 vc3 vc4 vc5
+  foreach pin vc0 vc1 vc2 vc3 vc4 vc5 vc6
     let level = $supply * (floor($upper / 2^k) - 2 * floor($upper / 2^(k + 1)))
     alter $pin dc = $&level
     let k = k + 1
@@ -103,7 +110,7 @@ end
 
 * trimmed code applied
 let k = 0
-foreach pin vc0 vc1 vc2 vc3 vc4 vc5
+foreach pin vc0 vc1 vc2 vc3 vc4 vc5 vc6
   let level = $supply * (floor($best / 2^k) - 2 * floor($best / 2^(k + 1)))
   alter $pin dc = $&level
   let k = k + 1

@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------------------
 # gen_blocks.py   types out the PTAT core and output branch
 # ------------------------------------------------------------------------------
-"""Write ip/lunagap_ptat.spice and ip/lunagap_output.spice.
+"""Write the PTAT core, the output branch, the core wrapper and the top level.
 
 The device lines and their sizing notes live in the templates below. The
-script only repeats the unit resistors of R1, R2a and the trim string and the
-repeated npn13G2 units, which are too regular to type by hand.
+script only repeats the unit resistors of R1, R2a, R3 and the trim string,
+the repeated npn13G2 units and the long tap port lists, which are too regular
+to type by hand.
 
     python3 -m lunagap.gen_blocks [--out ip]
 """
@@ -22,11 +23,11 @@ import sys
 # every ratio holds over temperature and resistor corner.
 UNIT = "rppd w=2u l=0.5u b=0"
 R1_UNITS = 115       # step 4 VT ln8 / 115, near 1.9 mV at 27 C, for the widest range under 2 mV
-R2A_UNITS = 137      # puts the 1.0340 V target at code 31.8 at tt
-STRING_UNITS = 63    # taps 0 to 63, tap63 is the string top
+R2A_UNITS = 105      # 32 fewer than the 6-bit string's 137, target near code 64 at tt
+STRING_UNITS = 127   # taps 0 to 127, tap127 is the string top
 Q2_UNITS = 8
 Q3_UNITS = 4
-NPN = "npn13G2 Nx=1 selft=0"
+NPN = "npn13G2 Nx=1"
 
 HEADER = """\
 * ------------------------------------------------------------------------------
@@ -56,8 +57,7 @@ PTAT = """\
 * bipolar pair
 * ------------------------------------------------------------------------------
 * Q1 one unit and Q2 eight separate units, so each unit draws its own area
-* mismatch. selft=0 because self-heating is under 0.1 K here and stalls the
-* solver at zero current.
+* mismatch. Self-heating stays at the kit's default, as in the extraction.
 xq1    c1 c1 vss vss {npn}
 {q2}
 
@@ -124,19 +124,23 @@ OUTPUT = """\
 * R2a, {r2a_units} units from X to tap0
 {r2a}
 
-* string, {string_units} units, tap0 to tap63 (tap63 is top)
+* string, {string_units} units, tap0 to tap{top_tap} (tap{top_tap} is top)
 {string}
 
 * No wire loads: the block is drawn, and its wiring comes from the extraction.
 .ends lunagap_output
 """
 
-# R3 from 20 kohm segments of rppd w 0.5 um
-R3_SEGMENTS = 5
+# R3 from 20 kohm segments of rppd w 0.5 um, tapped after every segment
+R3_SEGMENTS = 31
 R3_SEGMENT = "rppd w=0.5u l=39.1u b=0"
-R3_NOTE = """100 kohm, the least worst
-* corner of tt, slow_cold and fast_hot that keeps the bow row: 80 kohm leaves
-* 0.74 of the bow at tt, over its 0.7, and 120 kohm 18.6 ppm/C at slow_cold."""
+R3_DEFAULT = 5
+R3_NOTE = """31 segments of 20 kohm
+* hang from X, and lunagap_r3sel joins one tap (r3tap0 is X) to b3. The
+* default r3code 5 (100 kohm) is the least worst corner of tt, slow_cold and
+* fast_hot that keeps the bow row: 80 kohm leaves 0.74 of the bow at tt, over
+* its 0.7, and 120 kohm 18.6 ppm/C at slow_cold. The segments beyond the
+* selected tap carry no current."""
 
 
 def ptat():
@@ -158,19 +162,87 @@ def wrap(words, width=78):
     return "\n".join(lines)
 
 
+def output_ports():
+    """Ports of lunagap_output after top and vss: the string taps, then X, the
+    R3 taps and the base of Q3."""
+    return ([f"tap{i}" for i in range(STRING_UNITS)] + ["x"]
+            + [f"r3tap{i}" for i in range(1, R3_SEGMENTS + 1)] + ["b3"])
+
+
 def output():
-    taps = wrap([".subckt", "lunagap_output", "top", "vss"]
-                + [f"tap{i}" for i in range(STRING_UNITS)])
+    taps = wrap([".subckt", "lunagap_output", "top", "vss"] + output_ports())
     q3 = [f"xq3_{i + 1} x b3 vss vss {NPN}" for i in range(Q3_UNITS)]
     string = chain("rs_", "tap0", "top", STRING_UNITS, "tap", width=1)
     r3 = [line.replace(UNIT, R3_SEGMENT)
-          for line in chain("r3_", "x", "b3", R3_SEGMENTS, "r3_")]
+          for line in chain("r3_", "x", f"r3tap{R3_SEGMENTS}", R3_SEGMENTS, "r3tap", width=1)]
     body = OUTPUT.format(ports=taps, q3="\n".join(q3), r3="\n".join(r3), r3_note=R3_NOTE,
                          r2a_units=R2A_UNITS,
                          r2a="\n".join(chain("r2a_", "x", "tap0", R2A_UNITS, "r2a_")),
-                         string_units=STRING_UNITS, string="\n".join(string))
+                         string_units=STRING_UNITS, top_tap=STRING_UNITS,
+                         string="\n".join(string))
     return HEADER.format(name="lunagap_output",
                          title="Q3, R3, R2a and the trim string") + body
+
+
+# ------------------------------------------------------------------------------
+# lunagap_core and the top level
+# ------------------------------------------------------------------------------
+
+CORE = """\
+{ports}
+{ptat}
+{output}
+.ends lunagap_core
+"""
+
+TOP = """\
+{ports}
+
+xstart  vdd vss pgate top lunagap_startup
+xamp    vdd vss c2 c1 pgate pgate lunagap_amp
+{core}
+
+* tap{top_tap} is the top of the string
+{trim}
+{r3sel}
+xfilt   sel vref vss lunagap_filter
+
+* wire loads
+cw_sel  sel  vss 10f
+cw_vref vref vss 10f
+.ends lunagap
+"""
+
+CODE_BITS = 7
+R3_BITS = 5
+
+
+def code_pins():
+    return ([f"code{bit}" for bit in range(CODE_BITS)]
+            + [f"r3code{bit}" for bit in range(R3_BITS)])
+
+
+def core():
+    ports = ["vdd", "vss", "pgate", "pcas", "c1", "c2", "top"] + output_ports()
+    return HEADER.format(name="lunagap_core",
+                         title="drawn core: PTAT core and output branch") + CORE.format(
+        ports=wrap([".subckt", "lunagap_core"] + ports),
+        ptat="xptat   vdd vss pgate pcas c1 c2 top lunagap_ptat",
+        output=wrap(["xout", "top", "vss"] + output_ports() + ["lunagap_output"]))
+
+
+def top():
+    string_taps = [f"tap{i}" for i in range(STRING_UNITS)]
+    r3_taps = ["x"] + [f"r3tap{i}" for i in range(1, R3_SEGMENTS + 1)]
+    return HEADER.format(name="lunagap", title="top level of the bandgap reference") + TOP.format(
+        ports=wrap([".subckt", "lunagap", "vdd", "vss", "vref"] + code_pins()),
+        core=wrap(["xcore", "vdd", "vss", "pgate", "pcas", "c1", "c2", "top"]
+                  + output_ports() + ["lunagap_core"]),
+        top_tap=STRING_UNITS,
+        trim=wrap(["xtrim", "vdd", "vss"] + [f"code{bit}" for bit in range(CODE_BITS)]
+                  + string_taps + ["top", "sel", "lunagap_trim"]),
+        r3sel=wrap(["xr3sel", "vdd", "vss"] + [f"r3code{bit}" for bit in range(R3_BITS)]
+                   + r3_taps + ["b3", "lunagap_r3sel"]))
 
 
 def main(argv=None):
@@ -182,6 +254,8 @@ def main(argv=None):
         sys.exit(f"gen_blocks: error: no folder {out}")
     (out / "lunagap_ptat.spice").write_text(ptat())
     (out / "lunagap_output.spice").write_text(output())
+    (out / "lunagap_core.spice").write_text(core())
+    (out / "lunagap.spice").write_text(top())
 
 
 if __name__ == "__main__":

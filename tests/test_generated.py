@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def test_ptat_and_output_blocks(tmp_path):
     subprocess.run([sys.executable, "-m", "lunagap.gen_blocks", "--out", str(tmp_path)],
                    cwd=ROOT, check=True, timeout=60)
-    for name in ("lunagap_ptat.spice", "lunagap_output.spice"):
+    for name in ("lunagap_ptat.spice", "lunagap_output.spice", "lunagap_core.spice", "lunagap.spice"):
         assert (tmp_path / name).read_text() == (ROOT / "ip" / name).read_text(), name
 
 
