@@ -95,8 +95,9 @@ xc_o4   top   pcas  s_o4 vdd sg13_hv_pmos w=10u l=2u
 xm_b    nbc   pgate vdd  vdd sg13_hv_pmos w=2u  l=4u
 xn_b    nbc   nbc   vss  vss sg13_hv_nmos w=2u  l=10u
 xn_s    pcas  nbc   vss  vss sg13_hv_nmos w=2u  l=10u
-* diode 2u/10u: VSG 1.57 V at 2.25 uA leaves about 0.6 V across each mirror unit
-xm_cb   pcas  pcas  vdd  vdd sg13_hv_pmos w=2u  l=10u
+* Diode 1.25u/10u. At slow_cold, -40 C and 3.0 V it leaves 0.516 V across the
+* c1 mirror unit, 216 mV above its saturation voltage (85 mV with 2u/10u).
+xm_cb   pcas  pcas  vdd  vdd sg13_hv_pmos w=1.25u l=10u
 
 * No wire loads: the block is drawn, and its wiring comes from the extraction.
 .ends lunagap_ptat
