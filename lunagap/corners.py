@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 """Trim every corner and mismatch sample at 27 C, sweep temperature, tabulate.
 
-    python3 -m lunagap.corners [--trim auto|0..63] [--corners tt,slow_cold,fast_hot]
+    python3 -m lunagap.corners [--trim auto|0..127] [--corners tt,slow_cold,fast_hot]
                                [--samples 30] [--quiet BLOCK] [--record FILE]
 
 Each corner runs the tc and trim benches through `signoff sim` with the kit's
@@ -24,7 +24,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "bench/corners.toml"
 CORNERS = ("tt", "slow_cold", "fast_hot")
-LAST_CODE = 63
+LAST_CODE = 127
 TC_LIMIT = 40.0
 ERROR_LIMIT = 1.5
 STEP_LIMIT = 2.0
@@ -160,7 +160,7 @@ def corner_rows(project, corner, trim, samples, jobs, out, steps):
         tc_folder, trim_folder = tc_by_index.get(index), trim_by_index.get(index)
         found = figures(tc_folder) if tc_folder else {}
         step = figures(trim_folder) if trim_folder else {}
-        needed = ("code", "vref_code32_v", "vref_27c_v", "vref_error_mv", "tc_ppm")
+        needed = ("code", "vref_code64_v", "vref_27c_v", "vref_error_mv", "tc_ppm")
         if tc_folder is None:
             row["status"] = "tc run missing"
         elif any(name not in found for name in needed):
@@ -190,7 +190,7 @@ def table(rows):
     for row in rows:
         code = "-" if row["code"] is None else str(int(round(row["code"])))
         lines.append(f"{row['corner']:<10} {row['sample']:<8} {code:>4} "
-                     f"{cell(row['vref_code32_v'], 5):>10} {cell(row['vref_27c_v'], 5):>10} "
+                     f"{cell(row['vref_code64_v'], 5):>10} {cell(row['vref_27c_v'], 5):>10} "
                      f"{cell(row['vref_error_mv'], 3):>8} {cell(row['tc_ppm'], 2):>7} "
                      f"{cell(row['step_max_mv'], 3):>7}  {row['status']}")
     return lines
@@ -212,7 +212,7 @@ def summary(corner, rows):
     if nominal and nominal["status"] == "ok":
         lines.append(f"  nominal      code {int(round(nominal['code']))}, tc {nominal['tc_ppm']:.2f} ppm/C, "
                      f"error {nominal['vref_error_mv']:.3f} mV, step {cell(nominal['step_max_mv'], 3)} mV, "
-                     f"code 32 gives {nominal['vref_code32_v']:.5f} V")
+                     f"code 64 gives {nominal['vref_code64_v']:.5f} V")
     else:
         lines.append(f"  nominal      {nominal['status'] if nominal else 'missing'}")
     if len(good) < 2:
@@ -222,7 +222,7 @@ def summary(corner, rows):
     tcs = [r["tc_ppm"] for r in good]
     code_mean, code_sigma = mean_sigma(codes)
     tc_mean, tc_sigma = mean_sigma(tcs)
-    untrimmed_mean, untrimmed_sigma = mean_sigma([1000 * r["vref_code32_v"] for r in good])
+    untrimmed_mean, untrimmed_sigma = mean_sigma([1000 * r["vref_code64_v"] for r in good])
     ends = sum(1 for c in codes if round(c) in (0, LAST_CODE))
     steps = [r["step_max_mv"] for r in good if r["step_max_mv"] is not None]
     lines += [
@@ -232,7 +232,7 @@ def summary(corner, rows):
         f"{ends} at code 0 or {LAST_CODE}",
         f"  headroom     {code_mean / code_sigma:.2f} sigma to code 0, "
         f"{(LAST_CODE - code_mean) / code_sigma:.2f} sigma to code {LAST_CODE}",
-        f"  untrimmed    code 32 mean {untrimmed_mean:.2f} mV, sigma {untrimmed_sigma:.2f} mV",
+        f"  untrimmed    code 64 mean {untrimmed_mean:.2f} mV, sigma {untrimmed_sigma:.2f} mV",
         f"  trimmed      worst error {max(r['vref_error_mv'] for r in good):.3f} mV, "
         f"{sum(1 for r in good if r['vref_error_mv'] > ERROR_LIMIT)} over {ERROR_LIMIT:g}",
     ]
@@ -251,7 +251,7 @@ def summary(corner, rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lunagap.corners",
                                      description=__doc__.splitlines()[0])
-    parser.add_argument("--trim", type=trim_setting, default=None, metavar="auto|0..63")
+    parser.add_argument("--trim", type=trim_setting, default=None, metavar="auto|0..127")
     parser.add_argument("--corners", type=corner_list, default=list(CORNERS))
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--jobs", type=int, default=4)

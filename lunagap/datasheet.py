@@ -559,7 +559,7 @@ class Inputs:
     config: dict
     output_mohm: dict
     codes: dict
-    vref_code32: dict
+    vref_code64: dict
     range_mv: dict
     target: str
     load_f: float
@@ -608,7 +608,7 @@ def gather(run_folder, leakage_folder, tables, config=CONFIG, root=ROOT):
         config=config,
         output_mohm=per_corner(leakage / "spec" / "leakage", "", "rout_mohm"),
         codes=per_corner(spec / "tc", "", "code"),
-        vref_code32=per_corner(spec / "trim", "_temp_27", "vref_code32_v"),
+        vref_code64=per_corner(spec / "trim", "_temp_27", "vref_code64_v"),
         range_mv=per_corner(spec / "trim", "_temp_27", "range_mv"),
         target=read_target(root),
         load_f=read_load(root / PINS),
@@ -717,12 +717,13 @@ def description(inputs, out, root=ROOT):
     lines = heading("1. Description")
     lines += paragraph(
         "lunagap is a curvature-compensated bandgap voltage reference hard block for IHP SG13G2, "
-        "trimmed once at 27 C by a 6-bit code. A PTAT core sets I = VT ln 8 / R1 in two "
+        "trimmed once at 27 C by a 7-bit code. A PTAT core sets I = VT ln 8 / R1 in two "
         "diode-connected npn13G2 branches (Q1 of one unit, Q2 of eight units with R1 in its "
         "emitter). A two-stage Miller error amplifier holds the two collectors at the same "
         "voltage through a cascoded sg13_hv PMOS mirror. The mirror copies 4 I into the output "
-        "branch, where the current flows down a 64-tap rppd string into the collector of Q3, "
-        "whose base is fed through R3. Because beta falls with temperature, the drop across R3 "
+        "branch, where the current flows down a 128-tap rppd string into the collector of Q3, "
+        "whose base is fed through R3, a tapped string of 31 rppd segments of 20 kohm whose "
+        "tap is chosen by the r3code pins (100 kohm at the default code 5). Because beta falls with temperature, the drop across R3 "
         "grows faster than T and cancels the bow of VBE3.")
     lines += ["::", "", "    Vref(T) = VBE3(T) + 4 (R2(code) / R1) VT ln 8 + R3 IC3 / beta(T)", ""]
     lines += paragraph(
@@ -748,13 +749,13 @@ vdd ─┬──────────────────┬────�
      │                  │  cascoded PMOS mirror (pgate, pcas)  │
   start-up ─> pgate <─ amplifier (+ c2, - c1)    x1     x1    x4
   (senses top)                                   │      │     │
-                                                 c1     c2    top ── tap63 ... tap0 ── R2a
-                                                 │      │                               │
-                                                 Q1     Q2 (8 units)                    X ── R3 ── base of Q3
-                                                 │      R1                              Q3 (4 units)
-                                                vss    vss                             vss
+                                                 c1     c2    top ── tap126 ... tap0 ── R2a
+                                                 │      │                                │
+                                                 Q1     Q2 (8 units)                     X ── R3 taps ── r3 selector (r3code[4:0]) ── base of Q3
+                                                 │      R1                               Q3 (4 units)
+                                                vss    vss                              vss
 
-  tap0 ... tap63 ── trim selector (code[5:0]) ── rhigh ──┬── rhigh ──┬── vref
+  tap0 ... top ── trim selector (code[6:0]) ── rhigh ──┬── rhigh ──┬── vref
                                                 cap_cmim ┴  cap_cmim ┴── vss"""
 
 
@@ -765,7 +766,9 @@ def pins():
         ["vdd", "supply", "positive supply"],
         ["vss", "ground", "ground and substrate"],
         ["vref", "output", "filtered reference, unbuffered"],
-        ["code[5:0]", "input", "trim code, static CMOS levels on vdd, code 0 gives the lowest Vref"],
+        ["code[6:0]", "input", "trim code, static CMOS levels on vdd, code 0 gives the lowest Vref"],
+        ["r3code[4:0]", "input", "curvature code, static CMOS levels on vdd, R3 of 20 kohm a code; "
+         "tie to 5 (00101) for the one-point trim"],
     ], widths=[15, 15, 70])
 
 
@@ -872,7 +875,7 @@ def trim(inputs, out):
     lines += list_table(["Parameter"] + list(CORNERS) + ["Unit", "Source"], [
         ["Trimmed code"] + [integer(inputs.codes[corner], f"{corner} code") for corner in CORNERS]
         + ["", tc_source],
-        ["Vref at code 32, untrimmed"] + [number(inputs.vref_code32[corner], 5) for corner in CORNERS]
+        ["Vref at code 64, untrimmed"] + [number(inputs.vref_code64[corner], 5) for corner in CORNERS]
         + ["V", trim_source],
         [f"Range from code {int(codes[0])} to {int(codes[-1])}"]
         + [number(inputs.range_mv[corner]) for corner in CORNERS] + ["mV", trim_source],

@@ -32,7 +32,7 @@ from lunagap.tables import run_deck as run_kit_deck
 ROOT = Path(__file__).resolve().parents[1]
 TEMPS_C = tuple(sorted(set(range(-40, 126, 5)) | {27}))
 NOMINAL_C = 27.0
-CODE_PROBE = 32
+CODE_PROBE = 64
 UNIT_PROBE_V = 0.05
 BOLTZMANN_OVER_Q = 8.617333262e-5
 
@@ -130,13 +130,13 @@ def at_nominal(terms, values):
 
 
 def trim_code(terms, target, draw=None):
-    """The code of the 27 C trim: six successive-approximation steps, then the
+    """The code of the 27 C trim: seven successive-approximation steps, then the
     code above is taken when it lands nearer, as the trim search at the pin."""
     def at_code(code):
         return at_nominal(terms, vref(terms, code, draw))
 
     code = CODE_PROBE if at_code(CODE_PROBE) <= target else 0
-    for bit in (16, 8, 4, 2, 1):
+    for bit in (32, 16, 8, 4, 2, 1):
         if at_code(code + bit) <= target:
             code += bit
     if code + 1 < TAPS and abs(at_code(code + 1) - target) < abs(at_code(code) - target):
@@ -315,7 +315,7 @@ def mos_probes(core, amplifier):
 
 
 def core_bench(corner, core, amplifier, folder, r1, r2_full):
-    """The whole reference at code 32: the currents of R1 and of the string, and
+    """The whole reference at code 64: the currents of R1 and of the string, and
     gm and ID of the MOS that the mismatch draws reach."""
     defined = defined_cells(corner.netlist)
     probes = {"e2": core.probe(core.e2), "top": core.probe("top"), "x": core.probe(core.x)}
@@ -333,10 +333,10 @@ def core_bench(corner, core, amplifier, folder, r1, r2_full):
         echoes += [f"gm_{name}", f"id_{name}"]
         after += [f"let gm_{name} = @n.{path}.n{model_name}[gm]",
                   f"let id_{name} = abs(@n.{path}.n{model_name}[ids])"]
-    # code 32 on the pins
+    # code 64 on the pins
     control = [".control", "set num_threads=1", "set numdgt=10", "op",
                "let level = v(vsup)",
-               "alter vc5 dc = $&level"]
+               "alter vc6 dc = $&level"]
     control += temperature_loop(lambda temp: [], after, echoes) + [".endc", ".end"]
     log = run_deck(folder, "core", "\n".join(lines + control) + "\n", [])
     table = sorted_rows(log, "core", 1 + len(echoes), folder / "core.sp")
@@ -499,10 +499,6 @@ def load_terms(path):
 def transistor_tc(corner, core, folder):
     defined = defined_cells(corner.netlist)
     lines = [corner.prologue("whole reference through the tc deck"),
-             ".control",
-             f"set r3_top = {core.probe(core.x)}",
-             f"set r3_base = {core.probe(core.b3)}",
-             ".endc",
              include_inline(ROOT / "bench" / "tc_sweep.inc", defined),
              ".end"]
     log = run_deck(folder, "tc", "\n".join(lines) + "\n", ["tc_sweep.txt"])

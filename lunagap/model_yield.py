@@ -187,7 +187,7 @@ def transistor_samples(path, corner="tt"):
 
 
 def offset_samples(run):
-    """Untrimmed vref at code 32 and the amplifier offset of each sample of an
+    """Untrimmed vref at code 64 and the amplifier offset of each sample of an
     offset-deck run at tt."""
     folders = sorted(Path(run).glob("spec/offset/tt_sample_*"))
     if not folders:
@@ -196,7 +196,7 @@ def offset_samples(run):
     for folder in folders:
         text = _read(folder / "run.log")
         found = []
-        for name in ("vref_code32_v", "vos_mv"):
+        for name in ("vref_code64_v", "vos_mv"):
             match = re.findall(rf"^{name} = ([0-9.eE+-]+)\s*$", text, re.MULTILINE)
             if len(match) != 1:
                 raise ModelError(f"{folder / 'run.log'}: {len(match)} values of {name}")
@@ -206,15 +206,15 @@ def offset_samples(run):
 
 
 def spread_lines(terms, sampler, target, count, transistor):
-    vref32, offsets = [], []
+    vref64, offsets = [], []
     for _ in range(count):
         draw = sampler.draw()
-        vref32.append(model.at_nominal(terms, model.vref(terms, 32, draw)))
+        vref64.append(model.at_nominal(terms, model.vref(terms, model.CODE_PROBE, draw)))
         offsets.append(sampler.amplifier_offset)
     return ["",
             f"untrimmed spread at 27 C   model ({count} draws)  transistor ({len(transistor)} "
             f"samples)",
-            f"vref_code32_sigma_mv   {1e3 * np.std(vref32, ddof=1):>13.2f} "
+            f"vref_code64_sigma_mv   {1e3 * np.std(vref64, ddof=1):>13.2f} "
             f"{1e3 * np.std(transistor[:, 0], ddof=1):>22.2f}",
             f"amp_offset_sigma_mv    {1e3 * np.std(offsets, ddof=1):>13.3f} "
             f"{np.std(transistor[:, 1], ddof=1):>22.3f}"]

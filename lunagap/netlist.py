@@ -14,7 +14,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 CORE = "lunagap_core"
-TAPS = 64
+TAPS = 128
+R3_TAPS = 32
+R3_DEFAULT = 5
 
 
 class NetlistError(RuntimeError):
@@ -187,7 +189,9 @@ class Core:
         self.x, self.b3 = pairs.pop()
 
         self.r1 = self.chain(self.e2, "vss")
-        self.r3 = self.chain(self.x, self.b3)
+        self.r3_segments = [self.chain(self.r3_tap(tap), self.r3_tap(tap + 1))
+                            for tap in range(R3_TAPS - 1)]
+        self.r3 = self.r3_chain(R3_DEFAULT)
         self.r2a = self.chain(self.x, "tap0")
         self.string = [self.chain(self.tap(code), self.tap(code + 1)) for code in range(TAPS - 1)]
         self.mirror = self._mirror()
@@ -195,6 +199,15 @@ class Core:
     @staticmethod
     def tap(code):
         return "top" if code == TAPS - 1 else f"tap{code}"
+
+    def r3_tap(self, tap):
+        return self.x if tap == 0 else f"r3tap{tap}"
+
+    def r3_chain(self, code):
+        """Segments from X down to the tap that an r3 code joins to the base of Q3."""
+        if not 0 <= code < R3_TAPS:
+            raise NetlistError(f"r3 code {code} is not a code from 0 to {R3_TAPS - 1}")
+        return [unit for segment in self.r3_segments[:code] for unit in segment]
 
     def _diodes(self, node):
         return [device for device in self.bipolars
@@ -252,7 +265,7 @@ class Core:
 
     def geometries(self):
         """Distinct rppd geometries of the chains, as (w, l, b) strings."""
-        chains = [self.r1, self.r3, self.r2a] + self.string
+        chains = [self.r1, self.r2a] + self.r3_segments + self.string
         return sorted({geometry(device) for chain in chains for device in chain})
 
     def probe(self, node):

@@ -87,13 +87,13 @@ def offset_run(tmp_path, logs):
 
 
 def test_offset_samples(tmp_path):
-    run = offset_run(tmp_path, ["vos_mv = 0.25\nvref_code32_v = 1.04\n",
-                                "vref_code32_v = 1.02\nvos_mv = -0.5\n"])
+    run = offset_run(tmp_path, ["vos_mv = 0.25\nvref_code64_v = 1.04\n",
+                                "vref_code64_v = 1.02\nvos_mv = -0.5\n"])
     assert model_yield.offset_samples(run).tolist() == [[1.04, 0.25], [1.02, -0.5]]
 
 
 def test_offset_sample_without_vos_fails(tmp_path):
-    run = offset_run(tmp_path, ["vos_mv = 0.25\nvref_code32_v = 1.04\n", "vref_code32_v = 1.02\n"])
+    run = offset_run(tmp_path, ["vos_mv = 0.25\nvref_code64_v = 1.04\n", "vref_code64_v = 1.02\n"])
     with pytest.raises(ModelError, match="0 values of vos_mv"):
         model_yield.offset_samples(run)
 
