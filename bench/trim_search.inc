@@ -41,6 +41,7 @@ if fixed >= 0
     quit 2
   end
 end
+set fixed_code = "$&fixed"
 let r3_code = v(r3node)
 if (r3_code < 0) | (r3_code > 31) | (r3_code ne floor(r3_code))
   echo "trim: error: r3_code $&r3_code is not a code from 0 to 31"
@@ -59,53 +60,54 @@ op
 let vref_code64_v = v(vref)
 print vref_code64_v
 
-* successive approximation, six more steps
-set code = 0
-if v(vref) <= $target
-  set code = 64
-end
-foreach bit 32 16 8 4 2 1
-  let trial = $code + $bit
-  set trial = "$&trial"
-  let k = 0
-  foreach pin vc0 vc1 vc2 vc3 vc4 vc5 vc6
-    let level = $supply * (floor($trial / 2^k) - 2 * floor($trial / 2^(k + 1)))
-    alter $pin dc = $&level
-    let k = k + 1
-  end
-  op
+* A fixed code skips the search.
+set best = $fixed_code
+if $fixed_code < 0
+  * successive approximation, six more steps
+  set code = 0
   if v(vref) <= $target
-    set code = $trial
+    set code = 64
   end
-end
+  foreach bit 32 16 8 4 2 1
+    let trial = $code + $bit
+    set trial = "$&trial"
+    let k = 0
+    foreach pin vc0 vc1 vc2 vc3 vc4 vc5 vc6
+      let level = $supply * (floor($trial / 2^k) - 2 * floor($trial / 2^(k + 1)))
+      alter $pin dc = $&level
+      let k = k + 1
+    end
+    op
+    if v(vref) <= $target
+      set code = $trial
+    end
+  end
 
-* neighbour check
-set best = $code
-let upper = $code + 1
-if upper < 128
-  set upper = "$&upper"
-  let k = 0
-  foreach pin vc0 vc1 vc2 vc3 vc4 vc5 vc6
-    let level = $supply * (floor($code / 2^k) - 2 * floor($code / 2^(k + 1)))
-    alter $pin dc = $&level
-    let k = k + 1
+  * neighbour check
+  set best = $code
+  let upper = $code + 1
+  if upper < 128
+    set upper = "$&upper"
+    let k = 0
+    foreach pin vc0 vc1 vc2 vc3 vc4 vc5 vc6
+      let level = $supply * (floor($code / 2^k) - 2 * floor($code / 2^(k + 1)))
+      alter $pin dc = $&level
+      let k = k + 1
+    end
+    op
+    let below = abs(v(vref) - $target)
+    set below = "$&below"
+    let k = 0
+    foreach pin vc0 vc1 vc2 vc3 vc4 vc5 vc6
+      let level = $supply * (floor($upper / 2^k) - 2 * floor($upper / 2^(k + 1)))
+      alter $pin dc = $&level
+      let k = k + 1
+    end
+    op
+    if abs(v(vref) - $target) < $below
+      set best = $upper
+    end
   end
-  op
-  let below = abs(v(vref) - $target)
-  set below = "$&below"
-  let k = 0
-  foreach pin vc0 vc1 vc2 vc3 vc4 vc5 vc6
-    let level = $supply * (floor($upper / 2^k) - 2 * floor($upper / 2^(k + 1)))
-    alter $pin dc = $&level
-    let k = k + 1
-  end
-  op
-  if abs(v(vref) - $target) < $below
-    set best = $upper
-  end
-end
-if fixed >= 0
-  set best = "$&fixed"
 end
 
 * trimmed code applied

@@ -25,7 +25,8 @@ from pathlib import Path
 import numpy as np
 
 from lunagap import boxtc
-from lunagap.netlist import TAPS, Amplifier, Core, NetlistError, geometry, number, resistance
+from lunagap.netlist import (R3_DEFAULT, R3_TAPS, TAPS, Amplifier, Core, NetlistError, geometry,
+                             number, resistance)
 from lunagap.tables import SimulationError, prepare_run
 from lunagap.tables import run_deck as run_kit_deck
 
@@ -104,7 +105,18 @@ class Draw:
     r3: float = 0.0             # relative error of R3
 
 
-def vref(terms, code, draw=None):
+def r3_at(terms, r3_code=None):
+    """R3 over temp_c at an r3 code; the default code when none is given. Every
+    segment is one unit of one geometry (measure checks it), so R3 scales with
+    the code."""
+    if r3_code is None:
+        return terms.r3
+    if not 0 <= r3_code < R3_TAPS:
+        raise ModelError(f"r3 code {r3_code} is not a code from 0 to {R3_TAPS - 1}")
+    return terms.r3 * r3_code / R3_DEFAULT
+
+
+def vref(terms, code, draw=None, r3_code=None):
     """The model's Vref(T) at a code, in volts."""
     draw = draw or Draw()
     scale = (terms.temp_c + 273.15) / (NOMINAL_C + 273.15)
@@ -119,7 +131,7 @@ def vref(terms, code, draw=None):
     vbe3 = terms.vbe3 + draw.vbe3 * scale + BOLTZMANN_OVER_Q * (terms.temp_c + 273.15) \
         * np.log(i_out / terms.i_out)
     ic3 = i_out * beta / (beta + 1.0)
-    return vbe3 + mirror * ratio * delta_v + terms.r3 * (1.0 + draw.r3) * ic3 / beta
+    return vbe3 + mirror * ratio * delta_v + r3_at(terms, r3_code) * (1.0 + draw.r3) * ic3 / beta
 
 
 def at_nominal(terms, values):
@@ -129,11 +141,11 @@ def at_nominal(terms, values):
     return values[index[0]]
 
 
-def trim_code(terms, target, draw=None):
+def trim_code(terms, target, draw=None, r3_code=None):
     """The code of the 27 C trim: seven successive-approximation steps, then the
     code above is taken when it lands nearer, as the trim search at the pin."""
     def at_code(code):
-        return at_nominal(terms, vref(terms, code, draw))
+        return at_nominal(terms, vref(terms, code, draw, r3_code))
 
     code = CODE_PROBE if at_code(CODE_PROBE) <= target else 0
     for bit in (32, 16, 8, 4, 2, 1):
@@ -435,6 +447,9 @@ def measure(corner, spread=True):
     units = unit_resistors(corner, core, folder)
     r1 = resistance(core.r1, units)
     r3 = resistance(core.r3, units)
+    segments = {tuple(geometry(device) for device in segment) for segment in core.r3_segments}
+    if len(segments) != 1 or len(segments.pop()) != 1:
+        raise ModelError(f"{corner.netlist}: the R3 segments are not one unit of one geometry each")
     r2 = np.array([resistance(core.r2(code), units) for code in range(TAPS)])
     i_core, i_out, transistors = core_bench(corner, core, amplifier, folder, r1, r2[-1])
     bipolar = bipolar_units(corner, core, folder, i_core, i_out)

@@ -20,7 +20,7 @@ def ideal_terms(r3=R3):
     """Ideal laws typed in: VBE3 falls linearly with a log bow, beta as T^-2."""
     ratio = KELVIN / 300.15
     i_core = THERMAL * np.log(8) / R1
-    r2 = np.array([np.full(TEMPS.size, (100 + code) * UNIT) for code in range(64)])
+    r2 = np.array([np.full(TEMPS.size, (100 + code) * UNIT) for code in range(128)])
     vbe3 = 1.2 - 0.5 * ratio - 3 * THERMAL * np.log(ratio)
     beta3 = 500 * ratio ** -2
     return Terms(TEMPS, np.full(TEMPS.size, R1), np.full(TEMPS.size, r3), r2, i_core,
@@ -72,13 +72,27 @@ def test_ptat_draw_is_zero_at_zero_kelvin_scale():
 
 def test_trim_code_nearest_and_neighbour():
     terms = ideal_terms()
-    at = [model.at_nominal(terms, model.vref(terms, code)) for code in range(64)]
+    at = [model.at_nominal(terms, model.vref(terms, code)) for code in range(128)]
     step = at[41] - at[40]
     assert step > 0
     assert model.trim_code(terms, at[40] + 0.3 * step) == 40
     assert model.trim_code(terms, at[40] + 0.7 * step) == 41
     assert model.trim_code(terms, at[0] - step) == 0
-    assert model.trim_code(terms, at[63] + step) == 63
+    assert model.trim_code(terms, at[127] + step) == 127
+
+
+def test_r3_code_scales_the_r3_term():
+    terms = ideal_terms()
+    bare = model.vref(terms, 40, r3_code=0)
+    assert np.allclose(model.vref(terms, 40, r3_code=5), model.vref(terms, 40))
+    assert np.allclose(model.vref(terms, 40, r3_code=10) - bare,
+                       2 * (model.vref(terms, 40) - bare))
+    assert np.allclose(bare, model.vref(ideal_terms(r3=0.0), 40))
+
+
+def test_r3_code_out_of_range_fails():
+    with pytest.raises(ModelError, match="not a code"):
+        model.vref(ideal_terms(), 40, r3_code=32)
 
 
 def test_box_tc_of_flat_reference_is_zero():
