@@ -13,7 +13,7 @@ QUIET   := amp ptat output
 CROSS   := ss_cold_3v6,ss_hot,ff_cold,ff_hot_3v0,ff_passive_wcs,ss_passive_bcs,tt_res_bcs_cap_wcs
 SHORTEST := startup loop psrr tc trim noise
 
-.PHONY: all tables blocks typ layout layout-png rules corners contributors crossings model \
+.PHONY: all tables blocks blocks-bench typ layout layout-png rules corners contributors crossings model \
         test unit signoff pending clean
 
 all: typ
@@ -33,6 +33,15 @@ tables:
 blocks:
 	$(PYTHON) -m lunagap.gen_blocks
 	$(PYTHON) -m lunagap.gen_trim
+
+# ------------------------------------------------------------------------------
+# Block benches at tt, slow_cold and fast_hot
+# ------------------------------------------------------------------------------
+
+BLOCK_BENCHES ?= r3sel
+
+blocks-bench:
+	$(PYTHON) -m lunagap.block_bench $(BLOCK_BENCHES) --jobs $(JOBS)
 
 # ------------------------------------------------------------------------------
 # Whole reference at typical

@@ -20,3 +20,9 @@ def test_trim_block():
     result = subprocess.run([sys.executable, "-m", "lunagap.gen_trim", "--check"],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_r3sel_block():
+    result = subprocess.run([sys.executable, "-m", "lunagap.gen_r3sel", "--check"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr

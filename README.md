@@ -117,7 +117,7 @@ Run the tests, the open list and the whole sign-off:
     make test
 
 Plots need matplotlib (`python3 -m lunagap.plots`). `make tables` writes the device tables of tables/ (gm/ID, Ic-VBE and beta(T)) and the R3 sizing
-record tables/r3_sizing.txt. `make blocks` types out the regular netlists, `make layout` draws the core into
+record tables/r3_sizing.txt. `make blocks` types out the regular netlists, `make blocks-bench` runs the block benches of bench/blocks/ (the R3 tap selector by default, BLOCK_BENCHES=r3sel) at tt, slow_cold and fast_hot into build/blocks/, `make layout` draws the core into
 build/layout/lunagap_core.gds (doc/layout.png with `make layout-png`), and
 `python3 -m lunagap.noise_contrib` lists the noise of each block after `make typ`.
 
@@ -140,7 +140,7 @@ refused.
 
 | Folder   | Contents                                                                 |
 |----------|--------------------------------------------------------------------------|
-| ip/      | one subcircuit a file: startup, ptat, amp, output, trim, filter, core, top |
+| ip/      | one subcircuit a file: startup, ptat, amp, output, trim, R3 selector, filter, core, top |
 | bench/   | ngspice testbenches of the sign-off rows; bench/blocks/ holds block benches |
 | layout/  | KLayout script of the drawn core and its picture                         |
 | lunagap/ | box-method TC, bow ratio, device tables, R3 sizing, netlist generators, the model, the datasheet |
