@@ -47,9 +47,9 @@ blocks-bench:
 # Whole reference at typical
 # ------------------------------------------------------------------------------
 
-typ:
+typ: layout
 	@for bench in $(TYP); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 -j $(JOBS) || exit 1; \
 	done
 	$(PYTHON) -m lunagap.typ
 

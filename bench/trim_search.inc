@@ -34,17 +34,39 @@ set supply = "$&supply"
 let target = v(target)
 set target = "$&target"
 
+* The codes are read through nodes, whose solved levels can miss the integer by
+* a few ulp, so they are rounded before the tests.
+let fixed_read = v(fixed)
 let fixed = v(fixed)
-if fixed >= 0
-  if (fixed > 127) | (fixed ne floor(fixed))
-    echo "trim: error: trim_code $&fixed is not a code from 0 to 127"
-    quit 2
-  end
+let code_error = abs(fixed - floor(fixed + 0.5))
+let fixed = floor(fixed + 0.5)
+let bad = 0
+if fixed > 127
+  let bad = 1
+end
+if code_error > 1e-6
+  let bad = 1
+end
+if bad > 0
+  echo "trim: error: trim_code $&fixed_read is not a code from 0 to 127"
+  quit 2
 end
 set fixed_code = "$&fixed"
+let r3_read = v(r3node)
 let r3_code = v(r3node)
-if (r3_code < 0) | (r3_code > 31) | (r3_code ne floor(r3_code))
-  echo "trim: error: r3_code $&r3_code is not a code from 0 to 31"
+let code_error = abs(r3_code - floor(r3_code + 0.5))
+let r3_code = floor(r3_code + 0.5)
+if r3_code < 0
+  let bad = 1
+end
+if r3_code > 31
+  let bad = 1
+end
+if code_error > 1e-6
+  let bad = 1
+end
+if bad > 0
+  echo "trim: error: r3_code $&r3_read is not a code from 0 to 31"
   quit 2
 end
 set r3_code = "$&r3_code"

@@ -12,6 +12,7 @@ rt2    t2node 0    1meg
 
 .control
 set num_threads=1
+set numdgt=10
 let t2 = v(t2node)
 set t2 = "$&t2"
 let next = $best + 1
@@ -22,8 +23,8 @@ end
 set next = "$&next"
 echo "reading code27 $best"
 
-foreach temp 27 $t2
-  option temp = $temp
+foreach insertion 27 $t2
+  option temp = $insertion
   set r3 = $r3_code
   let k = 0
   foreach pin vr0 vr1 vr2 vr3 vr4
@@ -50,7 +51,7 @@ foreach temp 27 $t2
   end
   op
   let step = $upper - v(vref)
-  echo "reading step $temp $&step"
+  echo "reading step $insertion $&step"
   foreach r3 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
     let k = 0
     foreach pin vr0 vr1 vr2 vr3 vr4
@@ -60,7 +61,7 @@ foreach temp 27 $t2
     end
     op
     let level = v(vref)
-    echo "reading vref $temp $r3 $&level"
+    echo "reading vref $insertion $r3 $&level"
   end
 end
 .endc

@@ -61,10 +61,14 @@ PARAMETERS = {
     "noise_10k":                "Output noise density at 10 kHz",
     "noise_integrated":         "Output noise, 10 Hz to 100 kHz",
     "noise_integrated_stretch": "Output noise, 10 Hz to 100 kHz, stretch goal",
+    "tc_two_point":             "Temperature coefficient after the two-point trim",
+    "vref_trim_two_point":      "Vref at 27 C after the two-point trim, distance from the target",
+    "tc_two_point_mismatch":    "Temperature coefficient after the two-point trim",
 }
 STATIC_ROWS = ("tc", "tc_typical", "tc_stretch", "tc_bow", "vref_trim", "psrr_1k",
-               "supply_current", "phase_margin", "model_tc", "model_agreement")
-SAMPLE_ROWS = ("tc_mismatch", "vref_trim_mismatch")
+               "supply_current", "phase_margin", "model_tc", "model_agreement",
+               "tc_two_point", "vref_trim_two_point")
+SAMPLE_ROWS = ("tc_mismatch", "vref_trim_mismatch", "tc_two_point_mismatch")
 STARTUP_ROWS = ("startup", "startup_final", "vce_max")
 NOISE_ROWS = ("noise_10k", "noise_integrated", "noise_integrated_stretch")
 CONDITION_WORDS = {"temp": "{} C", "vdd": "{} V", "tramp": "{}s ramp"}
@@ -369,6 +373,18 @@ def read_config(path, root=ROOT):
     return {"path": path, "spec": specs, "corner": corners}
 
 
+def placed_rows():
+    return STATIC_ROWS + SAMPLE_ROWS + STARTUP_ROWS + NOISE_ROWS + ("trim_step",)
+
+
+def check_placed(config):
+    """Every row of the configuration has its place in the datasheet."""
+    missing = sorted(set(config["spec"]) - set(placed_rows()))
+    if missing:
+        raise DatasheetError(f"{config['path']}: rows with no place in the datasheet: "
+                             f"{', '.join(missing)}")
+
+
 def spec_row(config, row):
     if row not in config["spec"]:
         raise DatasheetError(f"{config['path']}: no row {row}")
@@ -589,7 +605,8 @@ def gather(run_folder, leakage_folder, tables, config=CONFIG, root=ROOT):
     """Read and check every input, so that nothing is written from a partial set."""
     run = read_run(run_folder)
     config = read_config(config, root)
-    for row in STATIC_ROWS + SAMPLE_ROWS + STARTUP_ROWS + NOISE_ROWS + ("trim_step",):
+    check_placed(config)
+    for row in placed_rows():
         spec_row(config, row)
         require(run.values, row, f"{run.path / 'spec' / 'values.csv'}")
     for row in SAMPLE_ROWS:

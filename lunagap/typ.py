@@ -40,7 +40,7 @@ def main(argv=None):
         temps, volts = read_sweep(sweep)
     except SweepError as error:
         raise SystemExit(f"typ: error: {error}")
-    print("\nVref over temperature at the trimmed code, tt (schematic)")
+    print("\nVref over temperature at the trimmed code, tt (extracted core, other blocks schematic)")
     for temp, volt in zip(temps, volts):
         if temp % 15 == 5 or temp in (27.0, 125.0, -40.0):
             print(f"{temp:>8.1f} C  {volt:.6f} V")

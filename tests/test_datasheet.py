@@ -136,3 +136,24 @@ def test_lowest_rejection_in_either_order():
 def test_empty_rejection_curve_fails():
     with pytest.raises(DatasheetError, match="empty"):
         datasheet.lowest_rejection({"tt": ([], [])})
+
+
+# ------------------------------------------------------------------------------
+# every configured row is placed
+# ------------------------------------------------------------------------------
+
+def test_project_configuration_rows_are_all_placed():
+    datasheet.check_placed(datasheet.read_config(datasheet.CONFIG))
+
+
+def test_a_row_with_no_place_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "extra.toml").write_text(
+        'include = "signoff/lunagap.toml"\n\n[[spec]]\nname = "tc_extra"\n'
+        'figure = "tc.tc_ppm"\nmax = 40\n')
+    for name in ("lunagap.toml", "lunagap.limits.toml"):
+        (tmp_path / "signoff" / name).write_text(
+            (datasheet.ROOT / "signoff" / name).read_text())
+    config = datasheet.read_config("signoff/extra.toml", tmp_path)
+    with pytest.raises(DatasheetError, match="tc_extra"):
+        datasheet.check_placed(config)

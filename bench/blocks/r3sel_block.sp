@@ -50,10 +50,10 @@ xr3_31   tap30  tap31  0  rppd  w=0.5u  l=39.1u  b=0
 
 * Q3 as in the core, four units with the collector on X, so only IB3 flows
 * down R3 and the selected switch.
-xq3_1  tap0  base  0  0  npn13G2  Nx=1  selft=0
-xq3_2  tap0  base  0  0  npn13G2  Nx=1  selft=0
-xq3_3  tap0  base  0  0  npn13G2  Nx=1  selft=0
-xq3_4  tap0  base  0  0  npn13G2  Nx=1  selft=0
+xq3_1  tap0  base  0  0  npn13G2  Nx=1
+xq3_2  tap0  base  0  0  npn13G2  Nx=1
+xq3_3  tap0  base  0  0  npn13G2  Nx=1
+xq3_4  tap0  base  0  0  npn13G2  Nx=1
 
 * The output branch current into X, about the 4 I of the core. Five segments
 * from a source at vdd give 20.2 uA at slow_cold to 32.8 uA at fast_hot (code 5).
