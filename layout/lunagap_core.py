@@ -2,6 +2,7 @@
 # lunagap_core.py   KLayout drawing of the lunagap core
 # ------------------------------------------------------------------------------
 
+import json
 import os
 import pathlib
 import sys
@@ -15,6 +16,7 @@ from lunagap.gen_blocks import (Q2_UNITS, Q3_UNITS, R1_UNITS, R2A_UNITS,  # noqa
 
 KIT = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 OUT = ROOT / "build" / "layout" / "lunagap_core.gds"
+PATHS = ROOT / "build" / "layout" / "lunagap_core_paths.json"
 
 # ------------------------------------------------------------------------------
 # Layers and drawing helpers
@@ -28,28 +30,53 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = ["Via1", "Via2", "Via3", "Via4"]
 
+# cut 0.19 um at the 0.22 um space of V1.b; no array exceeds three cuts in both
+# directions, so the wider space of V1.b1 never applies
+CUT_PITCH = 0.41
+CUT_HALF  = 0.095
+ENCLOSURE = 0.05
+
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("lunagap_core")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+# drawn shapes of each current path, with the share of the path current each carries
+paths = {}
+
+
+def record(path, share, **element):
+    if path:
+        paths.setdefault(path, []).append(dict(element, share=round(share, 4)))
 
 
 def rect(name, x1, y1, x2, y2):
     top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def wire(name, x1, y1, x2, y2, width=0.4):
+def wire(name, x1, y1, x2, y2, width=0.4, path=None, share=1.0):
     """Straight horizontal or vertical wire between two centre points."""
     half = width / 2
     rect(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+    record(path, share, layer=name, length=round(abs(x2 - x1) + abs(y2 - y1), 3), width=width)
 
 
-def via(x, y, low, high):
-    """Via stack from metal number low up to metal number high, centred on x, y."""
+def via(x, y, low, high, columns=1, rows=1, path=None, share=1.0):
+    """Via stack from metal number low up to metal number high, centred on x, y,
+    with an array of columns by rows cuts on every level."""
+    span_x = (columns - 1) * CUT_PITCH / 2
+    span_y = (rows - 1) * CUT_PITCH / 2
     for level in range(low, high):
-        rect(CUTS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for column in range(columns):
+            for row in range(rows):
+                cx = x - span_x + column * CUT_PITCH
+                cy = y - span_y + row * CUT_PITCH
+                rect(CUTS[level - 1], cx - CUT_HALF, cy - CUT_HALF, cx + CUT_HALF, cy + CUT_HALF)
+        record(path, share, layer=CUTS[level - 1], cuts=columns * rows)
+    half_x = max(0.2, span_x + CUT_HALF + ENCLOSURE)
+    half_y = max(0.2, span_y + CUT_HALF + ENCLOSURE)
     for level in range(low, high + 1):
-        rect(METALS[level - 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        rect(METALS[level - 1], x - half_x, y - half_y, x + half_x, y + half_y)
 
 
 def place(cell, x, y):
@@ -87,38 +114,51 @@ npn.copy_tree(library.cell("npn13G2"))
 # ------------------------------------------------------------------------------
 # Bipolar array
 # ------------------------------------------------------------------------------
-# Q1 at the centre of a 3 by 3 block of Q2, Q3 in a block of two rows beside
-# it, and a ring of dummies with C, B and E shorted to vss around both.
+# Q1 at the centre of a 3 by 3 block of Q2, Q3 in rows 1 and 3 beside it, and
+# a ring of dummies with C, B and E shorted to vss around both. The emitters
+# of Q1 (e1) and Q3 (e3) are vss, drawn apart to meet R1's foot at one point.
 
 assert Q2_UNITS == 8, "the 3 by 3 array holds Q1 and eight Q2 units"
+assert Q3_UNITS == 4, "Q3 fills two columns of rows 1 and 3"
 NPN_PITCH_X = 6.3
 NPN_PITCH_Y = 6.71
-NPN_NETS = ["c1", "vss", "c2", "e2", "x", "b3"]
-q3_columns = (Q3_UNITS + 1) // 2
-npn_columns = 6 + q3_columns
+npn_columns = 8
 npn_map = [["d"] * npn_columns for _ in range(5)]
 for row in (1, 2, 3):
     for column in (1, 2, 3):
         npn_map[row][column] = "q1" if (row, column) == (2, 2) else "q2"
-for unit in range(Q3_UNITS):
-    npn_map[1 + unit // q3_columns][5 + unit % q3_columns] = "q3"
+for row in (1, 3):
+    for column in (5, 6):
+        npn_map[row][column] = "q3"
 
 # terminal nets of each kind: collector, base, emitter
-NPN_TERMINALS = {"q1": ("c1", "c1", "vss"), "q2": ("c2", "c2", "e2"),
-                 "q3": ("x", "b3", "vss"), "d": ("vss", "vss", "vss")}
+NPN_TERMINALS = {"q1": ("c1", "c1", "e1"), "q2": ("c2", "c2", "e2"),
+                 "q3": ("x", "b3", "e3"), "d": ("vss", "vss", "vss")}
+
+# Metal3 track slot of each net in a row; nets that share a slot never share a row
+SLOT        = {"c1": 0, "e3": 0, "vss": 1, "c2": 2, "e2": 3, "e1": 4.4, "x": 4, "b3": 5}
+TRACK_WIDTH = {"c1": 0.7, "e3": 0.85, "vss": 0.5, "c2": 0.7, "e2": 0.85, "e1": 1.4,
+               "x": 0.85, "b3": 0.5}
+UNITS_ON    = {"e2": Q2_UNITS, "c2": Q2_UNITS, "x": Q3_UNITS, "e3": Q3_UNITS, "e1": 1, "c1": 1}
 
 
 def track_y(row, net):
-    return row * NPN_PITCH_Y - 2.75 + 1.1 * NPN_NETS.index(net)
+    return row * NPN_PITCH_Y - 2.75 + 1.1 * SLOT[net]
+
+
+def track_rows(net):
+    return 1 if TRACK_WIDTH[net] < 0.7 else 2
 
 
 tracks = {}
 
 
-def stub(x, y, row, net):
+def stub(x, y, row, net, width, columns):
     """Metal2 from a terminal at x, y to the row's Metal3 track of its net."""
-    wire("Metal2", x, y, x, track_y(row, net))
-    via(x, track_y(row, net), 2, 3)
+    path = net if net in UNITS_ON else None
+    share = 1 / UNITS_ON.get(net, 1)
+    wire("Metal2", x, y, x, track_y(row, net), width, path=path, share=share)
+    via(x, track_y(row, net), 2, 3, columns, track_rows(net), path=path, share=share)
     tracks[row, net] = min(x, tracks.get((row, net), x))
 
 
@@ -128,46 +168,74 @@ def npn_unit(kind, row, column):
     collector, base, emitter = NPN_TERMINALS[kind]
 
     # collector and base bars led out sideways on Metal1
-    rect("Metal1", x + 0.8, y + 1.01, x + 1.8, y + 1.25)
+    rect("Metal1", x + 0.8, y + 1.01, x + 2.0, y + 1.25)
     if kind == "d":
         rect("Metal1", x - 0.975, y - 1.26, x + 0.975, y + 1.25)
     elif collector == base:
         rect("Metal1", x + 0.8, y - 1.26, x + 1.8, y - 1.02)
         rect("Metal1", x + 1.4, y - 1.26, x + 1.8, y + 1.25)
     else:
-        rect("Metal1", x - 1.8, y - 1.26, x - 0.8, y - 1.02)
-        via(x - 1.6, y - 1.14, 1, 2)
-        stub(x - 1.6, y - 1.14, row, base)
-    via(x + 1.6, y + 1.13, 1, 2)
-    stub(x + 1.6, y + 1.13, row, collector)
+        rect("Metal1", x - 2.0, y - 1.26, x - 0.8, y - 1.02)
+        via(x - 1.705, y - 1.14, 1, 2, 2)
+        stub(x - 1.705, y - 1.14, row, base, 0.7, 2)
+    via(x + 1.705, y + 1.13, 1, 2, 2, path=collector if kind != "d" else None,
+        share=1 / UNITS_ON.get(collector, 1))
+    stub(x + 1.705, y + 1.13, row, collector, 0.7, 2)
 
     # emitter, on Metal2 in the kit cell
     if kind != "d":
-        stub(x, y, row, emitter)
+        stub(x, y, row, emitter, 1.2, 3)
 
 
 for row, kinds in enumerate(npn_map):
     for column, kind in enumerate(kinds):
         npn_unit(kind, row, column)
 
-# Metal3 tracks from the leftmost terminal of their net to Metal4 buses on the right
+# Buses on the right, vss nearest the array so that its tracks cross no other
+# bus. e2 and x are Metal2, so R1's head and X reach them without a via.
 npn_left = -NPN_PITCH_X / 2
 npn_right = (npn_columns - 0.5) * NPN_PITCH_X
-npn_bus = {net: npn_right + 1.0 + 1.0 * index for index, net in enumerate(NPN_NETS)}
+BUS_ORDER = ["vss", "b3", "c1", "c2", "e1", "e3", "x", "e2"]
+BUS_WIDTH = {"vss": 0.6, "b3": 0.5, "c1": 1.2, "c2": 1.2, "e1": 1.2, "e3": 1.2, "x": 1.5,
+             "e2": 1.5}
+BUS_METAL = {net: "Metal2" if net in ("x", "e2") else "Metal4" for net in BUS_ORDER}
+npn_bus, bus_x = {}, npn_right + 0.7
+for net in BUS_ORDER:
+    bus_x += BUS_WIDTH[net] / 2
+    npn_bus[net] = round(bus_x, 3)
+    bus_x += BUS_WIDTH[net] / 2 + 0.6
+bus_span = {}
+
+
+def track_share(net, row):
+    units = sum(net in NPN_TERMINALS[kind] and kind != "d" for kind in npn_map[row])
+    return units / UNITS_ON[net]
+
+
+def extend(net, y):
+    low, high = bus_span.get(net, (y, y))
+    bus_span[net] = (min(low, y), max(high, y))
+
+
+# Metal3 tracks from the leftmost terminal of their net to its bus
 for (row, net), x in tracks.items():
-    wire("Metal3", x, track_y(row, net), npn_bus[net], track_y(row, net), 0.5)
-    via(npn_bus[net], track_y(row, net), 3, 4)
-for net, bus_x in npn_bus.items():
-    rows = [row for row, name in tracks if name == net]
-    wire("Metal4", bus_x, track_y(min(rows), net), bus_x, track_y(max(rows), net), 0.5)
+    y = track_y(row, net)
+    path = net if net in UNITS_ON else None
+    share = track_share(net, row) if path else 1.0
+    wire("Metal3", x, y, npn_bus[net], y, TRACK_WIDTH[net], path=path, share=share)
+    if BUS_METAL[net] == "Metal2":
+        via(npn_bus[net], y, 2, 3, 3, track_rows(net), path=path, share=share)
+    else:
+        via(npn_bus[net], y, 3, 4, 2, track_rows(net), path=path, share=share)
+    extend(net, y)
 
 # substrate ties above and below, on vss
 npn_bottom = -3.13 - 1.0
 npn_top = (len(npn_map) - 1) * NPN_PITCH_Y + 3.58 + 1.0
 for y in (npn_bottom - 0.78, npn_top):
     ptap(npn_left, y, npn_bus["vss"] + 0.4, y + 0.78)
-    via(npn_bus["vss"], y + 0.39, 1, 4)
-wire("Metal4", npn_bus["vss"], npn_bottom - 0.39, npn_bus["vss"], npn_top + 0.39, 0.5)
+    via(npn_bus["vss"], y + 0.39, 1, 4, 2)
+    extend("vss", y + 0.39)
 
 # ------------------------------------------------------------------------------
 # Resistor arrays
@@ -194,13 +262,23 @@ def interleave(chains, width):
     return rows, total
 
 
+def end_via(x, y, path=None):
+    """Via1 array of four by two cuts on a chain end of the main array, the
+    second row outside the head, away from the body; return its centre."""
+    bottom = abs((y - array_y + 0.28) % 2.4) < 0.01
+    centre = y - CUT_PITCH / 2 if bottom else y + CUT_PITCH / 2
+    via(x, centre, 1, 2, 4, 2, path=path)
+    return centre
+
+
 def resistor_array(card, chains, width, x0, y0, pitch_x, pitch_y, ring=1):
-    """Draw the array. Return the heads where each unit is entered and left, and
-    each chain's two ends led out to its side tracks on Metal3."""
+    """Draw the array. Return the heads where each unit is entered and left,
+    and the x of the left side track of each chain."""
     cell, w, l = rppd(card)
     rows, total = interleave(chains, width)
     head = {"bottom": -0.28, "top": l + 0.28}
-    used, entries, exits, ends = set(), {}, {}, {}
+    columns = 4 if w >= 2 else 1
+    used, entries, exits, left = set(), {}, {}, {}
     for index, (name, units) in enumerate(chains):
         entries[name], exits[name] = [], []
 
@@ -212,8 +290,8 @@ def resistor_array(card, chains, width, x0, y0, pitch_x, pitch_y, ring=1):
         firsts = [sum(counts[:chain_row]) for chain_row in range(row_count)]
         for chain_row, row in enumerate(rows[name]):
             count = counts[chain_row]
-            columns = range(1, count + 1) if chain_row % 2 == 0 else range(width, width - count, -1)
-            for unit, column in enumerate(columns):
+            span = range(1, count + 1) if chain_row % 2 == 0 else range(width, width - count, -1)
+            for unit, column in enumerate(span):
                 x, y = x0 + column * pitch_x, y0 + (row + ring) * pitch_y
                 used.add((row + ring, column))
                 place(cell, x, y)
@@ -225,23 +303,18 @@ def resistor_array(card, chains, width, x0, y0, pitch_x, pitch_y, ring=1):
                          exits[name][-2][0], y + head[entry] + 0.15)
 
         # row ends to the side tracks, each chain on a track of its own
-        track = {0: x0 + (width + 1) * pitch_x + w + 1.0 + 0.8 * index,
-                 1: x0 - 1.0 - 0.8 * index}
+        track = {0: x0 + (width + 1) * pitch_x + w + 1.0 + 1.2 * index,
+                 1: x0 - 1.0 - 1.2 * index}
+        left[name] = track[1]
         sides = [track[row % 2] for row in range(len(rows[name]))]
         for chain_row in range(len(rows[name]) - 1):
             last = firsts[chain_row + 1] - 1
             for hx, hy in (exits[name][last], entries[name][last + 1]):
-                via(hx, hy, 1, 2)
+                via(hx, hy, 1, 2, columns)
                 wire("Metal2", hx, hy, sides[chain_row], hy)
-                via(sides[chain_row], hy, 2, 3)
+                via(sides[chain_row], hy, 2, 3, 2)
             wire("Metal3", sides[chain_row], exits[name][last][1],
-                 sides[chain_row], entries[name][last + 1][1])
-        ends[name] = []
-        for (hx, hy), side in ((entries[name][0], track[1]), (exits[name][-1], sides[-1])):
-            via(hx, hy, 1, 2)
-            wire("Metal2", hx, hy, side, hy)
-            via(side, hy, 2, 3)
-            ends[name].append((side, hy))
+                 sides[chain_row], entries[name][last + 1][1], 0.7)
 
     # Dummies: heads shorted, joined to their dummy neighbours, and tied to the
     # substrate through a ptap1 under the first of each group in the bottom row.
@@ -258,18 +331,19 @@ def resistor_array(card, chains, width, x0, y0, pitch_x, pitch_y, ring=1):
         if row == 0 and (row, column - 1) not in dummies:
             ptap(x + w / 2 - 0.39, y - 1.8, x + w / 2 + 0.39, y - 1.02)
             rect("Metal1", x + w / 2 - 0.2, y - 1.6, x + w / 2 + 0.2, y - 0.43)
-    return entries, exits, ends
+    return entries, exits, left
 
 
-array_x, array_y = 80.0, -4.0
-array_entries, _, array_ends = resistor_array(
-    UNIT, [("r1", R1_UNITS), ("r2", R2A_UNITS + STRING_UNITS)], 16, array_x, array_y, 2.9, 2.4)
+array_x, array_y, array_width = 66.0, -4.0, 16
+array_entries, array_exits, array_left = resistor_array(
+    UNIT, [("r1", R1_UNITS), ("r2", R2A_UNITS + STRING_UNITS)], array_width,
+    array_x, array_y, 2.9, 2.4)
 
-# R3's strips hang down from a fixed top, so a longer segment grows into the
-# free space below the core instead of across the mirror.
+# R3 in two rows beside the mirror; its taps carry no current but IB3
+r3_x, r3_y, r3_width = 128.0, -2.0, -(-R3_SEGMENTS // 2)
 r3_length = rppd(R3_SEGMENT)[2]
-_, _, r3_array_ends = resistor_array(R3_SEGMENT, [("r3", R3_SEGMENTS)], R3_SEGMENTS,
-                                     58.0, 37.1 - r3_length, 1.4, 0.0, ring=0)
+r3_entries, r3_exits, r3_left = resistor_array(
+    R3_SEGMENT, [("r3", R3_SEGMENTS)], r3_width, r3_x, r3_y, 1.4, r3_length + 1.9, ring=0)
 
 # ------------------------------------------------------------------------------
 # Mirror, cascodes and cascode bias
@@ -315,7 +389,7 @@ pgate_y = mirror_y - 1.8
 pcas_y = cascode_y + 11.8
 tie_y = pcas_y + 1.4
 OUT_Y = {"top": tie_y + 2.0, "c2": tie_y + 3.0, "c1": tie_y + 4.0}
-out_x = {"c1": [npn_bus["c1"]], "c2": [npn_bus["c2"]], "top": [array_ends["r2"][1][0]]}
+out_x = {"c1": [npn_bus["c1"]], "c2": [npn_bus["c2"]], "top": []}
 
 for index, name in enumerate(MIRROR):
     x = mirror_x + index * mirror_pitch
@@ -329,9 +403,10 @@ for index, name in enumerate(MIRROR):
         continue
     wire("Metal1", x + 5.34, gate, x + 5.34, pgate_y)
     wire("Metal1", x + 11.72, cascode_gate, x + 11.72, pcas_y)
-    out_x[DRAIN_NET[name]].append(cascode_drain)
-    strap(cascode_drain, cascode_y, cascode_y + 10, OUT_Y[DRAIN_NET[name]])
-    via(cascode_drain, OUT_Y[DRAIN_NET[name]], 2, 3)
+    net = DRAIN_NET[name]
+    out_x[net].append(cascode_drain)
+    strap(cascode_drain, cascode_y, cascode_y + 10, OUT_Y[net])
+    via(cascode_drain, OUT_Y[net], 2, 3, 2, 2, path=net, share=1 / (4 if net == "top" else 1))
 
 # cascode bias, xm_b under xm_cb in the well
 bias_x = mirror_x + len(MIRROR) * mirror_pitch + 2.0
@@ -365,10 +440,6 @@ via(xn_s_drain, mirror_y + 1.0, 1, 3)
 wire("Metal3", bias_x + 5.34, pcas_y, bias_x + 5.34, mirror_y + 1.0)
 wire("Metal3", bias_x + 5.34, mirror_y + 1.0, xn_s_drain, mirror_y + 1.0)
 
-# output buses across the cascode row
-for net, y in OUT_Y.items():
-    wire("Metal3", min(out_x[net]), y, max(out_x[net]), y)
-
 # well, thick oxide and well ties; the upper tie meets the vdd rail only at its
 # left end, so the cascode drains can cross it on Metal2
 well_right = bias_x + 12.0
@@ -377,7 +448,7 @@ rect("ThickGateOx", mirror_x - 3.0, vdd_y - 1.4, well_right + 0.2, tie_y + 1.4)
 rect("ThickGateOx", nmos_x - 0.6, mirror_y - 1.6, nmos_x + 13.0, mirror_y + 9.6)
 for y in (vdd_y, tie_y):
     place(pcell("ntap1", w=f"{well_right - mirror_x + 0.6:.2f}u", l="1u"), mirror_x - 1.6, y - 0.5)
-    via(mirror_x - 1.2, y, 1, 2)
+    via(mirror_x - 1.2, y, 1, 2, 1, 2)
 wire("Metal2", mirror_x - 1.2, vdd_y, well_right - 1.0, vdd_y, 0.6)
 wire("Metal2", mirror_x - 1.2, vdd_y, mirror_x - 1.2, tie_y, 0.6)
 for x in range(int(mirror_x), int(well_right - 2), 2):
@@ -389,62 +460,112 @@ for y in (mirror_y + 1.0, mirror_y + 6.96):
     wire("Metal1", xn_s_source, y, nmos_x + 12.1, y)
 
 # ------------------------------------------------------------------------------
-# Wiring between the arrays
+# Chain ends and the vss star
 # ------------------------------------------------------------------------------
-# Metal5 runs across in channels below and above the arrays, Metal3 and Metal4
-# run up and down.
+# R1's head and X come in on Metal2 below the bipolar tracks. R1's foot is the
+# vss star: Q1's emitter, Q3's emitters and the rest of vss each reach its
+# Metal5 pad on a wire of their own.
 
-CHANNEL = {"e2": -8.0, "x": -9.0, "b3": -10.0}
-for net, y in CHANNEL.items():
-    wire("Metal4", npn_bus[net], track_y(1, net), npn_bus[net], y, 0.5)
-    via(npn_bus[net], y, 4, 5)
-for net, (x, y) in (("e2", array_ends["r1"][0]), ("x", array_ends["r2"][0]), ("x", r3_array_ends["r3"][0]),
-                    ("b3", r3_array_ends["r3"][1])):
-    wire("Metal3", x, y, x, CHANNEL[net])
-    via(x, CHANNEL[net], 3, 5)
-wire("Metal5", npn_bus["e2"], CHANNEL["e2"], array_ends["r1"][0][0], CHANNEL["e2"], 0.5)
-wire("Metal5", npn_bus["x"], CHANNEL["x"], array_ends["r2"][0][0], CHANNEL["x"], 0.5)
-wire("Metal5", npn_bus["b3"], CHANNEL["b3"], r3_array_ends["r3"][1][0], CHANNEL["b3"], 0.5)
+def bus(net, y1, y2, share, path=True):
+    wire(BUS_METAL[net], npn_bus[net], y1, npn_bus[net], y2, BUS_WIDTH[net],
+         path=net if path else None, share=share)
+    extend(net, y1)
+    extend(net, y2)
 
-# R1 to vss over the top of the arrays
-vss_y = mirror_y - 8.0
-x, y = array_ends["r1"][1]
-wire("Metal3", x, y, x, vss_y)
-via(x, vss_y, 3, 5)
-wire("Metal5", npn_bus["vss"], vss_y, x, vss_y, 0.5)
-via(npn_bus["vss"], vss_y, 4, 5)
-wire("Metal4", npn_bus["vss"], npn_top, npn_bus["vss"], vss_y, 0.5)
 
-# NMOS ties down to the same rail
-via(nmos_x + 12.1, mirror_y + 4.0, 1, 4)
-wire("Metal4", nmos_x + 12.1, mirror_y + 4.0, nmos_x + 12.1, vss_y, 0.5)
-via(nmos_x + 12.1, vss_y, 4, 5)
-wire("Metal5", x, vss_y, nmos_x + 12.1, vss_y, 0.5)
+# R1's head to the e2 bus; the bus carries the whole current below row 1
+hx, hy = array_entries["r1"][0]
+hy = end_via(hx, hy, path="e2")
+wire("Metal2", hx, hy, npn_bus["e2"], hy, 1.2, path="e2")
+bus("e2", hy, track_y(1, "e2"), 1.0)
+bus("e2", track_y(1, "e2"), track_y(2, "e2"), 1 - track_share("e2", 1))
+bus("e2", track_y(2, "e2"), track_y(3, "e2"), track_share("e2", 3))
+
+# X: R2a's head to the x bus, and R3 straight onto the head's Metal2 so that
+# only the head's cuts lie between R2a and R3
+hx, x_y = array_entries["r2"][0]
+x_y = end_via(hx, x_y, path="r2a_head")
+x_head = hx
+wire("Metal2", hx, x_y, npn_bus["x"], x_y, 1.2, path="x")
+bus("x", x_y, track_y(1, "x"), 1.0)
+bus("x", track_y(1, "x"), track_y(3, "x"), track_share("x", 3))
+r3x, r3y = r3_entries["r3"][0]
+via(r3x, r3y, 1, 5)
+wire("Metal5", r3x, r3y, r3x, x_y)
+wire("Metal5", r3x, x_y, x_head, x_y)
+via(x_head, x_y, 2, 5)
+
+# R1's foot, the star point on Metal5
+px, py = array_exits["r1"][-1]
+py = end_via(px, py, path="r1_foot")
+via(px, py, 2, 5, 3, 3, path="r1_foot")
+
+# Q1's emitter up its own bus and across on Metal5
+bus("e1", track_y(2, "e1"), py, 1.0)
+via(npn_bus["e1"], py, 4, 5, 3, 3, path="e1")
+wire("Metal5", npn_bus["e1"], py, px, py, 2.0, path="e1")
+
+# Q3's emitters and the dummy and tie bus, one Metal5 strip down into the star
+e3_y = py + 3.2
+bus("e3", track_y(1, "e3"), track_y(3, "e3"), track_share("e3", 3))
+bus("e3", track_y(3, "e3"), e3_y, 1.0)
+via(npn_bus["e3"], e3_y, 4, 5, 3, 2, path="e3")
+bus("vss", bus_span["vss"][0], e3_y, 0.0, path=False)
+via(npn_bus["vss"], e3_y, 4, 5, 1, 2)
+wire("Metal5", npn_bus["vss"], e3_y, px, e3_y, 1.2)
+record("e3", 1.0, layer="Metal5", length=round(px - npn_bus["e3"], 3), width=1.2)
+wire("Metal5", px, e3_y, px, py, 1.2, path="e3")
+
+# NMOS ties back to the star
+tie_x = nmos_x + 12.1
+wire("Metal5", px, py, tie_x, py, 1.2)
+via(tie_x, py, 4, 5, 2, 2)
+wire("Metal4", tie_x, py, tie_x, mirror_y + 4.0, 0.7)
+via(tie_x, mirror_y + 4.0, 1, 4, 1, 2)
+
+# remaining bus spans
+low, high = bus_span["b3"]
+wire("Metal4", npn_bus["b3"], low, npn_bus["b3"], high, BUS_WIDTH["b3"])
+bus("c2", track_y(1, "c2"), track_y(2, "c2"), track_share("c2", 1))
+bus("c2", track_y(2, "c2"), track_y(3, "c2"), 1 - track_share("c2", 3))
 
 # collectors of Q1 and Q2 up to the cascode drains
 for net in ("c1", "c2"):
-    wire("Metal4", npn_bus[net], track_y(1, net), npn_bus[net], OUT_Y[net], 0.5)
-    via(npn_bus[net], OUT_Y[net], 3, 4)
+    low = track_y(3 if net == "c2" else 2, net)
+    bus(net, low, OUT_Y[net], 1.0)
+    via(npn_bus[net], OUT_Y[net], 3, 4, 2, 2, path=net)
 
-# string top up to the output cascodes
-x, y = array_ends["r2"][1]
-wire("Metal3", x, y, x, vss_y - 2.0)
-via(x, vss_y - 2.0, 3, 4)
-wire("Metal4", x, vss_y - 2.0, x, OUT_Y["top"], 0.5)
-via(x, OUT_Y["top"], 3, 4)
+# string top up to the output cascodes, outside the array's side tracks
+hx, hy = array_exits["r2"][-1]
+hy = end_via(hx, hy, path="top")
+top_x = array_x + (array_width + 1) * 2.9 + 2.0 + 1.0 + 2.4
+out_x["top"].append(top_x)
+wire("Metal2", hx, hy, top_x, hy, 1.2, path="top")
+via(top_x, hy, 2, 4, 2, 2, path="top")
+wire("Metal4", top_x, hy, top_x, OUT_Y["top"], 1.2, path="top")
+via(top_x, OUT_Y["top"], 3, 4, 2, 2, path="top")
+
+# output buses across the cascode row
+for net, y in OUT_Y.items():
+    wire("Metal3", min(out_x[net]), y, max(out_x[net]), y, 0.7, path=net)
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
 pin("vdd", "Metal2", mirror_x, vdd_y)
-pin("vss", "Metal5", npn_bus["vss"], vss_y)
+pin("vss", "Metal5", px, py)
 pin("pgate", "Metal1", mirror_x + mirror_pitch + 5.34, pgate_y)
 pin("pcas", "Metal1", mirror_x + mirror_pitch + 11.72, pcas_y)
 for net in ("c1", "c2", "top"):
     pin(net, "Metal3", min(out_x[net]), OUT_Y[net])
 for tap in range(STRING_UNITS):
     pin(f"tap{tap}", "Metal1", *array_entries["r2"][R2A_UNITS + tap], size=0.3)
+pin("x", "Metal2", npn_bus["x"], x_y)
+for tap in range(R3_SEGMENTS):
+    pin(f"r3tap{tap + 1}", "Metal1", *r3_exits["r3"][tap], size=0.3)
+pin("b3", "Metal4", npn_bus["b3"], bus_span["b3"][0])
 
 OUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUT))
+PATHS.write_text(json.dumps(paths, indent=1) + "\n")
