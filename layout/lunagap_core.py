@@ -476,7 +476,7 @@ def bus(net, y1, y2, share, path=True):
 # R1's head to the e2 bus; the bus carries the whole current below row 1
 hx, hy = array_entries["r1"][0]
 hy = end_via(hx, hy, path="e2")
-wire("Metal2", hx, hy, npn_bus["e2"], hy, 1.2, path="e2")
+wire("Metal2", hx, hy, npn_bus["e2"], hy, 2.0, path="e2")
 bus("e2", hy, track_y(1, "e2"), 1.0)
 bus("e2", track_y(1, "e2"), track_y(2, "e2"), 1 - track_share("e2", 1))
 bus("e2", track_y(2, "e2"), track_y(3, "e2"), track_share("e2", 3))
