@@ -414,9 +414,9 @@ nmos_x = bias_x + 15.0
 xm_b_source, xm_b_drain, gate = mos("pmosHV", 2, 4, bias_x, mirror_y, "bottom")
 wire("Metal1", bias_x + 2.34, gate, bias_x + 2.34, pgate_y)
 strap(xm_b_source, mirror_y, mirror_y + 2, vdd_y)
-xm_cb_source, xm_cb_drain, gate = mos("pmosHV", 2, 10, bias_x, cascode_y, "top")
-strap(xm_cb_source, cascode_y, cascode_y + 2, vdd_y)
-rect("Metal1", xm_cb_drain - 0.18, cascode_y + 2, xm_cb_drain + 0.18, gate + 0.27)
+xm_cb_source, xm_cb_drain, gate = mos("pmosHV", 1.25, 10, bias_x, cascode_y, "top")
+strap(xm_cb_source, cascode_y, cascode_y + 1.25, vdd_y)
+rect("Metal1", xm_cb_drain - 0.18, cascode_y + 1.25, xm_cb_drain + 0.18, gate + 0.27)
 rect("Metal1", bias_x + 10.0, gate - 0.27, xm_cb_drain + 0.18, gate + 0.27)
 wire("Metal1", bias_x + 5.34, gate, bias_x + 5.34, pcas_y)
 
