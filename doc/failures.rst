@@ -271,3 +271,34 @@ same time, and one build stopped because the kit's PCell library deletes a
 preprocessed module of a fixed name in the temporary folder after loading it,
 which the other build had already deleted. The fault gave no value. make
 layout now points TMPDIR at build/tmp of its own copy of the project.
+
+24. Trim selector port list one tap short
+-----------------------------------------
+
+With seven levels the generator of the trim selector wrote the port list in
+lines of eight taps that started after the first eight ports, so the seventh
+code pin pushed tap127 off the end and every whole-reference deck stopped with
+too many nodes for lunagap_trim. The port list is now written from one list of
+every port in lines of eight.
+
+25. Code pins refused at valid codes
+------------------------------------
+
+The range test of the fixed trim code and of the r3 code read each code
+through a node and compared it with its own floor. The solved level of a
+node driven to 3 V or 6 V through 1 Mohm misses the integer by a few ulp, so
+r3 code 6 and trim codes such as 3 were refused as not codes (a plain ngspice
+deck of the test alone, every code from 0 to 127 and 0 to 31). The codes are
+now rounded before the range test, and the test fails only when the level is
+more than 1e-6 from an integer.
+
+26. A dc sweep of the code pins gave no speed
+---------------------------------------------
+
+The two-point readings were first taken four r3 codes a dc sweep, in the hope
+that each point would start from the one before instead of gmin stepping from
+the start. On the schematic at tt the four points took 8.7 s against 1.8 s for
+one op (ngspice rusage of the readings deck), so each reading is its own op
+again. KLU took 1.7 s against 3.3 s for one op of the extracted core at
+slow_cold, so the op-heavy decks now select KLU, and the noise and start-up
+decks select the default solver again before .noise and the transient.

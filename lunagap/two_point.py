@@ -228,18 +228,40 @@ def transistor_trim(corner, folder, target, t2_c=T2_C, offset_v=OFFSET_V):
 # Command bench
 # ------------------------------------------------------------------------------
 
+def sampled(corner):
+    """True for a mismatch sample, whose header loads the kit's mismatch sections."""
+    return "_mismatch" in corner.header.read_text()
+
+
 def bench():
+    """The two-point trim of the transistors at the corner and, at a nominal
+    corner, the model's by the same rule beside it."""
     corner = model.Corner.from_environment()
     folder = model.prepare_run(corner.folder / "two_point")
     target = model.datasheet_target()
     readings, r3_code, code, gap, temps, volts, vref_27c = transistor_trim(corner, folder, target)
+    tc_transistor = boxtc.box_tc_ppm(temps, volts)
     print(f"code27 = {readings.code27}")
     print(f"r3_code = {r3_code}")
     print(f"code = {code}")
     print(f"gap_mv = {1e3 * gap[r3_code]:.4f}")
     print(f"vref_27c_v = {vref_27c:.6f}")
     print(f"vref_error_mv = {1e3 * abs(vref_27c - target):.4f}")
-    print(f"tc_ppm = {boxtc.box_tc_ppm(temps, volts):.4f}")
+    print(f"tc_ppm = {tc_transistor:.4f}")
+    if sampled(corner):
+        return 0
+
+    # The model's terms come from single devices at the nominal corner, so a
+    # mismatch sample has no model figure.
+    _, terms = model.measure(corner, spread=False)
+    model.save_terms(folder / "terms.json", terms)
+    if not np.allclose(temps, terms.temp_c):
+        raise TwoPointError("the tc deck and the model sweep other temperatures")
+    r3_model, code_model, _, tc_model = model_trim(terms, target)
+    print(f"model_r3_code = {r3_model}")
+    print(f"model_code = {code_model}")
+    print(f"model_tc_ppm = {tc_model:.4f}")
+    print(f"model_tc_error_ppm = {abs(tc_model - tc_transistor):.4f}")
     return 0
 
 

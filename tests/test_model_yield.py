@@ -71,10 +71,10 @@ def test_offset_moves_the_code_by_its_gain():
 
 
 def test_summary_takes_the_worst_in_either_order():
-    parts = np.array([[0, 5.0, 0.2], [63, 30.0, 2.0], [31, 12.0, 0.4], [32, 8.0, 1.0]])
+    parts = np.array([[0, 5.0, 0.2], [127, 30.0, 2.0], [31, 12.0, 0.4], [32, 8.0, 1.0]])
     for rows in (parts, parts[::-1]):
         fields = model_yield.summary_line("tt", rows).split()
-        assert fields[:7] == ["tt", "4", "75.0", "0", "31", "63", "50.0"]
+        assert fields[:7] == ["tt", "4", "75.0", "0", "31", "127", "50.0"]
         assert float(fields[-1]) == 30.0
 
 
