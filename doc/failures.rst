@@ -300,5 +300,7 @@ that each point would start from the one before instead of gmin stepping from
 the start. On the schematic at tt the four points took 8.7 s against 1.8 s for
 one op (ngspice rusage of the readings deck), so each reading is its own op
 again. KLU took 1.7 s against 3.3 s for one op of the extracted core at
-slow_cold, so the op-heavy decks now select KLU, and the noise and start-up
-decks select the default solver again before .noise and the transient.
+slow_cold, but with it the op failed to converge (gmin and source stepping
+failed) in the readings deck of the extracted core at slow_cold and in the
+noise deck at tt with r3code 31, where the default solver converged. KLU was
+not kept.
