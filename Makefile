@@ -14,6 +14,7 @@ CROSS   := ss_cold_3v6,ss_hot,ff_cold,ff_hot_3v0,ff_passive_wcs,ss_passive_bcs,t
 SHORTEST := startup loop psrr tc trim noise
 
 .PHONY: all tables blocks blocks-bench typ layout layout-png rules corners contributors crossings model \
+        two-point-setting \
         test unit signoff pending clean
 
 all: typ
@@ -123,6 +124,17 @@ model: layout
 	  --offset-run $(MODEL_RUN)/offset --command "make model"
 	signoff sim bench/model.toml model_noise --corner $(MODEL_CORNERS) -j 3 --out $(MODEL_RUN)/noise
 	$(PYTHON) -m lunagap.noise_model record $(MODEL_RUN)/noise --out tables/model_noise.txt
+
+# The test program's T2 and offset of the two-point trim, chosen by the model
+# from its terms at the three corners (extracted core).
+TWO_POINT_RUN := $(MODEL_RUN)/two_point/spec/two_point
+
+two-point-setting: layout
+	signoff sim $(CONFIG) two_point --corner $(MODEL_CORNERS) --samples 0 -j 3 \
+	  --out $(MODEL_RUN)/two_point
+	$(PYTHON) -m lunagap.two_point setting $(TWO_POINT_RUN)/tt/two_point/terms.json \
+	  $(TWO_POINT_RUN)/slow_cold/two_point/terms.json $(TWO_POINT_RUN)/fast_hot/two_point/terms.json \
+	  --record tables/two_point_setting.txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

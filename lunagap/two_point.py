@@ -31,10 +31,10 @@ ROOT = Path(__file__).resolve().parents[1]
 # ------------------------------------------------------------------------------
 # Test program setting
 # ------------------------------------------------------------------------------
-# Chosen by the model for the least worst TC over tt, slow_cold and fast_hot
-# (python3 -m lunagap.two_point setting, tables/model_two_point.txt).
+# Chosen by the model for the least worst TC over tt, slow_cold and fast_hot,
+# with the neighbouring offsets (make two-point-setting, tables/two_point_setting.txt).
 T2_C = 125.0
-OFFSET_V = -0.5e-3
+OFFSET_V = -0.6e-3
 T2_CHOICES = (85.0, 105.0, 125.0)
 OFFSET_CHOICES_V = tuple(np.round(np.arange(-2.0, 1.0001, 0.1), 1) * 1e-3)
 
@@ -129,17 +129,27 @@ def model_trim(terms, target, t2_c=T2_C, offset_v=OFFSET_V, draw=None):
 
 
 def setting(terms_by_corner, target, t2_choices=T2_CHOICES, offset_choices=OFFSET_CHOICES_V):
-    """T2 and offset with the least worst TC over the corners, and every trial
-    as (t2, offset, worst TC, TC of each corner)."""
+    """T2 and offset for the least worst TC over the corners. A tester's
+    setting must hold when the part sits a little off the model, so each trial
+    is scored by its own worst TC and that of its neighbouring offsets, and the
+    higher T2 wins a tie. Returns the best trial and every trial as (t2, offset,
+    worst TC, TC of each corner, score)."""
     if not terms_by_corner:
         raise TwoPointError("no corner's terms to choose the setting from")
-    trials = []
+    worst = {}
+    tcs = {}
     for t2_c in t2_choices:
         for offset_v in offset_choices:
-            tcs = {name: model_trim(terms, target, t2_c, offset_v)[3]
-                   for name, terms in terms_by_corner.items()}
-            trials.append((t2_c, offset_v, max(tcs.values()), tcs))
-    best = min(trials, key=lambda trial: (trial[2], trial[0], abs(trial[1])))
+            tcs[t2_c, offset_v] = {name: model_trim(terms, target, t2_c, offset_v)[3]
+                                   for name, terms in terms_by_corner.items()}
+            worst[t2_c, offset_v] = max(tcs[t2_c, offset_v].values())
+    trials = []
+    for t2_c in t2_choices:
+        for index, offset_v in enumerate(offset_choices):
+            near = offset_choices[max(index - 1, 0):index + 2]
+            score = max(worst[t2_c, near_v] for near_v in near)
+            trials.append((t2_c, offset_v, worst[t2_c, offset_v], tcs[t2_c, offset_v], score))
+    best = min(trials, key=lambda trial: (trial[4], trial[2], -trial[0]))
     return best, trials
 
 
@@ -278,12 +288,12 @@ def setting_record(paths, record):
              f"# worst box TC over {', '.join(names)} after the model's two-point trim, "
              f"target {target:.4f} V",
              f"{'t2_c':>6} {'offset_mv':>10} {'worst_ppm':>10} "
-             + " ".join(f"{name:>10}" for name in names)]
-    for t2_c, offset_v, worst, tcs in trials:
+             + " ".join(f"{name:>10}" for name in names) + f" {'near_ppm':>10}"]
+    for t2_c, offset_v, worst, tcs, score in trials:
         lines.append(f"{t2_c:>6.0f} {1e3 * offset_v:>10.1f} {worst:>10.3f} "
-                     + " ".join(f"{tcs[name]:>10.3f}" for name in names))
-    lines.append(f"# least worst: T2 = {best[0]:g} C, offset {1e3 * best[1]:.1f} mV, "
-                 f"worst {best[2]:.3f} ppm/C")
+                     + " ".join(f"{tcs[name]:>10.3f}" for name in names) + f" {score:>10.3f}")
+    lines.append(f"# chosen: T2 = {best[0]:g} C, offset {1e3 * best[1]:.1f} mV, worst "
+                 f"{best[2]:.3f} ppm/C, {best[4]:.3f} ppm/C with the neighbouring offsets")
     text = "\n".join(lines) + "\n"
     if record:
         Path(record).write_text(text)

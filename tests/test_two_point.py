@@ -153,6 +153,6 @@ def test_setting_takes_the_least_worst_in_either_order(order):
     best, trials = two_point.setting({name: corners[name] for name in names}, TARGET,
                                      t2_choices=(85.0, 125.0),
                                      offset_choices=(-1e-3, 0.0))
-    worst = min(trial[2] for trial in trials)
-    assert best[2] == worst
+    assert best[4] == min(trial[4] for trial in trials)
+    assert best[4] >= best[2]
     assert len(trials) == 4
