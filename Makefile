@@ -14,7 +14,7 @@ CROSS   := ss_cold_3v6,ss_hot,ff_cold,ff_hot_3v0,ff_passive_wcs,ss_passive_bcs,t
 SHORTEST := startup loop psrr tc trim noise
 
 .PHONY: all tables blocks blocks-bench typ layout layout-png rules corners contributors crossings model \
-        two-point-setting \
+        two-point-setting two-point-samples \
         test unit signoff pending clean
 
 all: typ
@@ -135,6 +135,14 @@ two-point-setting: layout
 	$(PYTHON) -m lunagap.two_point setting $(TWO_POINT_RUN)/tt/two_point/terms.json \
 	  $(TWO_POINT_RUN)/slow_cold/two_point/terms.json $(TWO_POINT_RUN)/fast_hot/two_point/terms.json \
 	  --record tables/two_point_setting.txt
+
+# The two-point trim of ten mismatch samples at tt on the extracted core, about
+# 12 CPU minutes a sample, so outside CI.
+two-point-samples: layout
+	@mkdir -p build
+	@{ echo "# written by make two-point-samples, $$(date -u +%F): signoff sim bench/corners.toml two_point --corner tt --samples 10 (extracted core, other blocks schematic)"; \
+	   signoff sim bench/corners.toml two_point --corner tt --samples 10 -j $(JOBS) --out build/two_point_samples; \
+	 } > tables/two_point_samples.txt; status=$$?; cat tables/two_point_samples.txt; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
