@@ -59,8 +59,8 @@ xm_up2   out   pb    vdd  vdd sg13_hv_pmos w=10u l=10u
 * on c1 and c2: 62.6 deg of phase margin at fast, -40 C, 3.6 V (loop.sp) and
 * 68.7 dB of PSRR at slow_cold (psrr.sp), the worst of tt, slow_cold and
 * fast_hot. The series rppd stays small: 1u/10u moved the margin by 0.5 deg.
-xc_m     cz    out   cap_cmim w=85u l=85u
 xr_z     o1    cz    vss  rppd w=1u l=2u b=0
+xc_m     cz    out   cap_cmim w=85u l=85u
 
 * wire loads
 cw_tail  tail  vss 6f
