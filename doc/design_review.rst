@@ -923,3 +923,172 @@ and the filter (37 %) share it. The stretch row of 20 uVrms at tt therefore
 needs a quieter amplifier and c2 mirror unit, not a larger filter. Above 100
 kHz the sources that pass through the loop read high, because the model does
 not carry the loop's falling gain, and the filter leaves little of them there.
+
+8. Curvature trim at a second temperature and the 7-bit string
+---------------------------------------------------------------
+
+The review of the later work (findings L1 and L2) and of the landed block
+(A1 to A5, B1 to B5, C1 to C4) is answered below. The runs named are `signoff
+sim signoff/lunagap.toml BENCH` runs of 2026-12-25 at one corner each, on the
+extracted core unless marked schematic, and the block benches of `make
+blocks-bench`. The whole sign-off of both configurations is the run of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - #
+     - Finding
+     - Fix
+     - Covered by
+   * - L1
+     - A rule that matches V(T2) to V(27 C) after the rounded retrim picks
+       the wrong r3 code at slow_cold.
+     - lunagap/two_point.py: the retrim is taken unrounded, V(T2) - V(27 C)
+       is aimed at an offset that the model sets, and the 27 C code is moved
+       by the rounded step only after the r3 code is chosen. T2 is 125 C and
+       the offset -0.6 mV, the least worst of 93 settings over the three
+       corners with their neighbouring offsets (tables/two_point_setting.txt).
+     - tc_two_point at every corner: 5.55 / 5.08 / 4.09 ppm/C at tt /
+       slow_cold / fast_hot (two_point bench, three corners, offset -0.5 mV,
+       which picks the same codes as -0.6 mV in the model); the planted
+       fault with the offset's sign slipped.
+   * - L2
+     - R3 of 0 to 300 kohm and an amplifier offset of 0.42 mV sigma cannot
+       hold the corners with mismatch.
+     - R3 of 31 segments of 20 kohm with 32 taps and the selector
+       lunagap_r3sel. The amplifier's pair is 1280u/5u over a 20u/25u load,
+       0.179 mV sigma of offset (0.418 before).
+     - `signoff sim bench/corners.toml offset --schematic --samples 30`;
+       the r3 codes chosen at the corners are 6 / 3 / 11, inside 0 to 31;
+       the ten-sample record tables/two_point_samples.txt.
+   * - A1
+     - Single via cuts and shared returns add 40 to 60 ohm to the core's
+       current paths.
+     - Via arrays of two or more cuts on every current path, one vss node on
+       R1's foot with Q1's emitter and the Q3 emitters on wires of their own.
+       lunagap/wiring.py computes each path from the drawn shapes
+       (bench/wiring.inc): 4.79 ohm from the Q2 emitters to R1, 4.13 at R1's
+       foot, 1.13 at R2a's head, 10.91 on Q1's emitter.
+     - The wiring bench that inserts these resistors is not built yet (open
+       list, wiring_bench).
+   * - A2
+     - PSRR under 50 dB from 2.8 to 11.2 kHz at fast_hot.
+     - The larger Miller capacitor moved the 1 kHz figure to 68.7 dB at
+       worst (schematic, three corners). The band is not yet stated in the
+       datasheet.
+     - Open list, datasheet_section9.
+   * - A3
+     - Self-heating on in the extraction and off in the schematic records.
+     - selft=0 removed from every npn13G2 of the core and of the R3 selector's
+       block bench, so the schematic and the extraction run the kit's
+       default; the schematic and extracted two-point runs at tt now agree to
+       every printed digit (5.5537 ppm/C).
+     - tc at slow_cold 15.41 ppm/C, extracted. The device tables of make
+       tables still use selft=0 (open list, device_tables).
+   * - A4
+     - Supply current given at tt only.
+     - Not yet in the datasheet.
+     - Open list, datasheet_section9.
+   * - A5
+     - 85 mV of saturation margin on the c1 mirror unit at slow_cold.
+     - The cascode bias diode is 1.25u/10u (2u/10u before): 0.516 V across the
+       unit against a saturation voltage of 0.300 V, 216 mV of margin.
+     - A plain ngspice op of the schematic at ss, -40 C, 3.0 V with the kit's
+       vdss of the unit; at ff, 125 C, 3.6 V the unit keeps 455 mV.
+   * - B1, B2
+     - make typ fails on a fresh clone and starts every start-up case at once.
+     - typ depends on layout and passes -j $(JOBS); lunagap/typ.py labels the
+       sweep as the extracted core's.
+     - The README's set-up line in CI's clean clone.
+   * - B3, B4
+     - The datasheet does not say that vref cannot drive an ADC, and its trim
+       procedure cannot be followed on a tester.
+     - Not yet in the datasheet.
+     - Open list, datasheet_section9.
+   * - B5
+     - No LEF, abstract, behavioural model, absolute maximum ratings or line
+       regulation.
+     - Left for the whole block (architecture section 9.6).
+     - Not covered.
+   * - C1
+     - A new row of the configuration can be left out of the datasheet.
+     - The datasheet refuses any configured row that it does not place.
+     - tests/test_datasheet.py, with an extra row that must fail.
+   * - C2
+     - Block benches include a corner file that nothing writes.
+     - lunagap/block_bench.py writes corner.spice and runs a block bench at the
+       three corners (make blocks-bench); it serves the R3 selector.
+     - make blocks-bench for r3sel passes at three corners; trim_block.sp
+       still drives 64 taps (open list, block_benches).
+   * - C3
+     - The Miller fault patch took its context from comment lines.
+     - The Miller, R3 and two-point patches are cut with one line of context
+       on device or code lines, and the layout patch on drawing lines.
+     - `patch --dry-run` of each patch; the faults' own runs in CI.
+   * - C4
+     - loop.sp retypes the top cell, so a change of the top cell is not seen.
+     - tests/test_loop_bench.py compares every instance of the top cell with
+       the loop bench, with only the amplifier's output opened.
+     - That test, and a case with a moved net that must differ.
+
+8.1 Two-point trim
+~~~~~~~~~~~~~~~~~~
+
+The two-point bench reads the part as a tester does. At 27 C the 27 C code is
+trimmed with r3code at its default, the step to the next main code is read,
+and vref is read at each of the 32 r3 codes. At 125 C the step and the 32
+readings are taken again. The rule of lunagap/two_point.py turns the 66
+readings into the r3 code and the final 27 C code, and a second deck sweeps
+the part from -40 to 125 C at those codes. A check compares the second
+deck's vref at 27 C with the readings, so that both decks see one part. The
+model applies the same rule to its own Vref(T). The following table holds the
+figures of `signoff sim signoff/lunagap.toml two_point --corner
+tt,slow_cold,fast_hot` (extracted core, offset -0.5 mV) beside the one-point
+tc deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - 27 C code, one-point
+     - r3 code
+     - Final code
+     - TC two-point (ppm/C)
+     - Model (ppm/C)
+     - Vref error (mV)
+   * - tt
+     - 64
+     - 6
+     - 64
+     - 5.55
+     - 5.53
+     - 0.467
+   * - slow_cold
+     - 60
+     - 3
+     - 61
+     - 5.08
+     - 5.07
+     - 0.916
+   * - fast_hot
+     - 67
+     - 11
+     - 66
+     - 4.09
+     - 4.09
+     - 0.384
+
+The one-point TC at slow_cold is 15.41 ppm/C on the same circuit (tc deck,
+extracted). Even with every code free, the curvature trim leaves about 4 to 6
+ppm/C at the nominal corners, because the cold end is not measured. At r3 code
+31 the output noise is 31.19 uVrms at tt and 79.68 nV/rtHz at 10 kHz at
+fast_hot (noise deck with r3_code 31, extracted), within the specification's
+40 uVrms and 100 nV/rtHz.
+
+Each two-point run takes about 12 CPU minutes on the extracted core: 113
+operating points, each of which ngspice starts again with gmin stepping.
+Reading four codes a dc sweep and the KLU solver were tried and dropped
+(design failures 26). Ten mismatch samples would add about 120 CPU minutes to
+CI, so that row runs in `make two-point-samples`.

@@ -5,16 +5,20 @@ from 3.0 to 3.6 V over -40 to 125 C and serves sensor chips whose ADCs need a qu
 reference. A PTAT core sets I = VT ln 8 / R1 in two diode-connected npn13G2 branches (Q1 one
 unit, Q2 eight units with R1 in its emitter), held by a two-stage Miller error amplifier that
 drives a cascoded sg13_hv PMOS mirror. The mirror copies 4 I into the output branch, where the
-current flows down a 64-tap rppd string into the collector of Q3, whose base is fed through R3.
+current flows down a 128-tap rppd string into the collector of Q3, whose base is fed through R3.
 The drop R3 IB3 grows faster than T because beta falls with temperature, and it cancels the bow
 of VBE3:
 
     Vref(T) = VBE3(T) + 4 (R2(code) / R1) VT ln 8 + R3 IC3 / beta(T)
 
-A 6-bit selector of sg13_hv pass gates picks one tap without DC current, and a two-section
-rhigh and cap_cmim low-pass filter drives the pin. The design follows the exponential
-curvature compensation of "SiGe BiCMOS Precision Voltage References for Extreme Temperature
-Range Electronics" (Najafizadeh, Zhu, Krithivasan, Cressler et al.), Section III.
+A 7-bit selector of sg13_hv pass gates picks one tap without DC current, and a two-section
+rhigh and cap_cmim low-pass filter drives the pin. R3 is a string of 31 rppd segments of 20
+kohm hanging from X, and a 5-bit decoder with one sg13_hv switch a tap joins the tap that the
+r3code pins select to the base of Q3. With r3code at its default of 5 (100 kohm) the block is
+trimmed once at 27 C. A second trim at 125 C picks the r3 code for each part, which removes the
+curvature that the HBT corners and mismatch leave (section 3). The design follows the
+exponential curvature compensation of "SiGe BiCMOS Precision Voltage References for Extreme
+Temperature Range Electronics" (Najafizadeh, Zhu, Krithivasan, Cressler et al.), Section III.
 
 The datasheet is doc/datasheet.rst, written by `make datasheet` from a sign-off run.
 
@@ -24,23 +28,24 @@ The datasheet is doc/datasheet.rst, written by `make datasheet` from a sign-off 
          │                  │  cascoded PMOS mirror (pgate, pcas)  │
       start-up ─> pgate <─ amplifier (+ c2, - c1)    x1     x1    x4
       (senses top)                                   │      │     │
-                                                     c1     c2    top ── tap63 ... tap0 ── R2a
-                                                     │      │                               │
-                                                     Q1     Q2 (8 units)                    X ── R3 ── base of Q3
-                                                     │      R1                              Q3 (4 units)
-                                                    vss    vss                             vss
+                                                     c1     c2    top ── tap126 ... tap0 ── R2a
+                                                     │      │                                │
+                                                     Q1     Q2 (8 units)                     X ── R3 taps ── r3 selector ── base of Q3
+                                                     │      R1                               Q3 (4 units)
+                                                    vss    vss                              vss
 
-      tap0 ... tap63 ── trim selector (code[5:0]) ── rhigh ──┬── rhigh ──┬── vref (2 pF load)
-                                                    cap_cmim ┴  cap_cmim ┴── vss
+      tap0 ... top ── trim selector (code[6:0]) ── rhigh ──┬── rhigh ──┬── vref (2 pF load)
+                                                  cap_cmim ┴  cap_cmim ┴── vss
 
 The pins are listed in the following table.
 
-| Pin       | Direction | Description                                                |
-|-----------|-----------|------------------------------------------------------------|
-| vdd       | supply    | 3.0 to 3.6 V                                               |
-| vss       | ground    | substrate and ground                                       |
-| vref      | output    | filtered reference, 2 pF load at most, no DC load          |
-| code[5:0] | input     | trim code, static CMOS levels on vdd; code 0 is the lowest |
+| Pin         | Direction | Description                                                           |
+|-------------|-----------|-----------------------------------------------------------------------|
+| vdd         | supply    | 3.0 to 3.6 V                                                          |
+| vss         | ground    | substrate and ground                                                  |
+| vref        | output    | filtered reference, 2 pF load at most, no DC load                     |
+| code[6:0]   | input     | 27 C trim code, static CMOS levels on vdd; code 0 is the lowest       |
+| r3code[4:0] | input     | curvature code, static CMOS levels on vdd, R3 = 20 kohm times the code; tie to 5 for the one-point trim |
 
 ## 2. Results
 
@@ -102,15 +107,42 @@ extracted core (`signoff sim bench/corners.toml leakage`), so vref takes no DC l
 Vref over temperature at the three corners is drawn in doc/vref_temperature.png
 (`python3 -m lunagap.plots`).
 
-## 3. Use
+## 3. Two-point trim
+
+The one-point trim leaves the curvature that the HBT corners and the part's mismatch set, 15.41
+ppm/C at slow_cold (`signoff sim signoff/lunagap.toml tc --corner slow_cold`, extracted core).
+The two-point trim takes two insertions, as a production test does:
+
+1. At 27 C, with r3code at 5, trim the 27 C code as usual. Read vref at that code and at the
+   code above it, then at every r3 code from 0 to 31.
+2. At 125 C, read vref at the 27 C code and the code above it with r3code at 5, then at every r3
+   code again.
+3. Apply the rule of lunagap/two_point.py to the 66 readings. For each r3 code it takes the 27 C
+   retrim unrounded and predicts V(125 C) - V(27 C) after it; it picks the r3 code whose
+   prediction lands nearest -0.6 mV, then moves the 27 C code by the rounded number of steps.
+
+The model chose 125 C and -0.6 mV (`make two-point-setting`, tables/two_point_setting.txt).
+vref must be read through a buffer or a meter of at least 1 Gohm, because the pin's DC output
+resistance is about 1 Mohm. The two-point bench runs this procedure on the circuit, and the
+model runs it on its own Vref(T). The following table holds the figures of `signoff sim
+signoff/lunagap.toml two_point --corner tt,slow_cold,fast_hot` (extracted core, offset -0.5
+mV, which picks the same codes in the model).
+
+| Corner    | r3 code | 27 C code | TC (ppm/C) | Model TC (ppm/C) | Vref at 27 C (mV off) |
+|-----------|---------|-----------|------------|------------------|-----------------------|
+| tt        | 6       | 64        | 5.55       | 5.53             | 0.467                 |
+| slow_cold | 3       | 61        | 5.08       | 5.07             | 0.916                 |
+| fast_hot  | 11      | 66        | 4.09       | 4.09             | 0.384                 |
+
+## 4. Use
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`), with
 ngspice and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
 
-Set up a fresh machine and run the whole reference at typical:
+Set up a fresh machine and run the whole reference at typical (the layout is drawn first):
 
-    python3 -m pip install pytest numpy && make typ
+    python3 -m pip install pytest numpy matplotlib klayout && make typ
 
 Run the tests, the open list and the whole sign-off:
 
@@ -132,11 +164,14 @@ that wrote them in their first line:
 | make rules          | printed                         | own measurement of LU.b and the wide-metal spacing on the core  |
 | make model          | tables/model_*.txt              | model against the tc deck, 1,000-sample trim yield, noise spectrum against .noise |
 | make datasheet      | doc/datasheet.rst, doc/*.png    | the datasheet and its plots from a fresh sign-off run           |
+| make two-point-setting | tables/two_point_setting.txt | T2 and offset of the two-point rule, chosen by the model        |
+| make two-point-samples | tables/two_point_samples.txt | two-point trim of ten mismatch samples at tt (extracted core)   |
 
-`make corners TRIM=N` applies code N in place of the trim search, and a code outside 0 to 63 is
-refused.
+`make corners TRIM=N` applies code N in place of the trim search, and a code outside 0 to 127 is
+refused. The corners, contributors and model records in tables/ were written for the 6-bit string
+and the earlier amplifier and are not yet written again (signoff/pending).
 
-## 4. Files
+## 5. Files
 
 | Folder   | Contents                                                                 |
 |----------|--------------------------------------------------------------------------|
