@@ -67,7 +67,7 @@ xcore  vdd 0 pgate pcas c1 c2 top tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + x r3tap1 r3tap2 r3tap3 r3tap4 r3tap5 r3tap6 r3tap7 r3tap8 r3tap9 r3tap10
 + r3tap11 r3tap12 r3tap13 r3tap14 r3tap15 r3tap16 r3tap17 r3tap18 r3tap19
 + r3tap20 r3tap21 r3tap22 r3tap23 r3tap24 r3tap25 r3tap26 r3tap27 r3tap28
-+ r3tap29 r3tap30 r3tap31 b3 lunagap_core
++ r3tap29 r3tap30 b3 b3 lunagap_core
 xtrim  vdd 0 code0 code1 code2 code3 code4 code5 code6 tap0 tap1 tap2 tap3
 + tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28
@@ -83,7 +83,7 @@ xtrim  vdd 0 code0 code1 code2 code3 code4 code5 code6 tap0 tap1 tap2 tap3
 xr3sel vdd 0 r3code0 r3code1 r3code2 r3code3 r3code4 x r3tap1 r3tap2 r3tap3
 + r3tap4 r3tap5 r3tap6 r3tap7 r3tap8 r3tap9 r3tap10 r3tap11 r3tap12 r3tap13
 + r3tap14 r3tap15 r3tap16 r3tap17 r3tap18 r3tap19 r3tap20 r3tap21 r3tap22
-+ r3tap23 r3tap24 r3tap25 r3tap26 r3tap27 r3tap28 r3tap29 r3tap30 r3tap31 b3
++ r3tap23 r3tap24 r3tap25 r3tap26 r3tap27 r3tap28 r3tap29 r3tap30 b3 b3
 + lunagap_r3sel
 xfilt  sel vref 0 lunagap_filter
 

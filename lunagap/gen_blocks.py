@@ -140,8 +140,8 @@ R3_NOTE = """31 segments of 20 kohm
 * hang from X, and lunagap_r3sel joins one tap (r3tap0 is X) to b3. The
 * default r3code 5 (100 kohm) is the least worst corner of tt, slow_cold and
 * fast_hot that keeps the bow row: 80 kohm leaves 0.74 of the bow at tt, over
-* its 0.7, and 120 kohm 18.6 ppm/C at slow_cold. The segments beyond the
-* selected tap carry no current."""
+* its 0.7, and 120 kohm 18.6 ppm/C at slow_cold. r3tap31 meets b3 in the
+* top cell, and the closed switch shorts the segments beyond its tap."""
 
 
 def ptat():
@@ -205,6 +205,12 @@ xamp    vdd vss c2 c1 pgate pgate lunagap_amp
 
 * tap{top_tap} is the top of the string
 {trim}
+
+* The far end of R3 is tied to the base of Q3, so that R3 is the whole string
+* until a switch closes. With the base fed only through a switch, X rose to
+* 1.31 V during a 1 ms supply ramp at slow_cold, -40 C, while vdd was too low
+* to turn the switch on (start-up deck). A closed switch shorts the segments
+* beyond its tap.
 {r3sel}
 xfilt   sel vref vss lunagap_filter
 
@@ -234,11 +240,13 @@ def core():
 
 def top():
     string_taps = [f"tap{i}" for i in range(STRING_UNITS)]
-    r3_taps = ["x"] + [f"r3tap{i}" for i in range(1, R3_SEGMENTS + 1)]
+    last = f"r3tap{R3_SEGMENTS}"
+    r3_taps = ["x"] + [f"r3tap{i}" for i in range(1, R3_SEGMENTS)] + ["b3"]
+    core_ports = ["b3" if port == last else port for port in output_ports()]
     return HEADER.format(name="lunagap", title="top level of the bandgap reference") + TOP.format(
         ports=wrap([".subckt", "lunagap", "vdd", "vss", "vref"] + code_pins()),
         core=wrap(["xcore", "vdd", "vss", "pgate", "pcas", "c1", "c2", "top"]
-                  + output_ports() + ["lunagap_core"]),
+                  + core_ports + ["lunagap_core"]),
         top_tap=STRING_UNITS,
         trim=wrap(["xtrim", "vdd", "vss"] + [f"code{bit}" for bit in range(CODE_BITS)]
                   + string_taps + ["top", "sel", "lunagap_trim"]),
