@@ -304,3 +304,16 @@ slow_cold, but with it the op failed to converge (gmin and source stepping
 failed) in the readings deck of the extracted core at slow_cold and in the
 noise deck at tt with r3code 31, where the default solver converged. KLU was
 not kept.
+
+27. Q3 without base drive during the supply ramp
+------------------------------------------------
+
+With the base of Q3 fed only through the selected switch of the R3 selector,
+the start-up deck at slow_cold, -40 C and a 1 ms ramp gave a VCE of 1.31 V on
+Q3, over the 1.2 V row (0.80 V before the selector). The core starts at about
+1.2 V of supply, but the switch needs its gate about 0.75 V above the base, so
+until vdd passed about 1.6 V no switch conducted, Q3 had no base current and X
+followed the supply up. The far end of the R3 string is now tied to the base
+in the top cell. With no switch closed R3 is the whole string, 620 kohm, which
+drops under 10 mV at the cold base current, and a closed switch shorts the
+segments beyond its tap.
