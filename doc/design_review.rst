@@ -1087,6 +1087,18 @@ ppm/C at the nominal corners, because the cold end is not measured. At r3 code
 fast_hot (noise deck with r3_code 31, extracted), within the specification's
 40 uVrms and 100 nV/rtHz.
 
+The start-up deck found a hazard of the selector. While the supply ramps, the
+core runs from about 1.2 V but a switch conducts only from about 1.6 V, so
+Q3 had no base drive and its VCE reached 1.31 V at slow_cold, -40 C with the
+1 ms ramp. The far end of R3 is now tied to the base, and the worst VCE at
+slow_cold is 1.122 V (design failures, entry 27). The margin of 78 mV is thin
+and stands as a finding for the next review of the selector.
+
+Ten mismatch samples at tt (`make two-point-samples`, extracted core, made
+before the tie, whose closed switch shorts only the segments beyond its tap)
+trimmed to r3 codes 4 to 8 and 27 C codes 50 to 79, with TC from 4.07 to 5.90
+ppm/C against the 12 ppm/C row and a Vref error of 0.758 mV at most.
+
 Each two-point run takes about 12 CPU minutes on the extracted core: 113
 operating points, each of which ngspice starts again with gmin stepping.
 Reading four codes a dc sweep and the KLU solver were tried and dropped

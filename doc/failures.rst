@@ -314,6 +314,7 @@ Q3, over the 1.2 V row (0.80 V before the selector). The core starts at about
 1.2 V of supply, but the switch needs its gate about 0.75 V above the base, so
 until vdd passed about 1.6 V no switch conducted, Q3 had no base current and X
 followed the supply up. The far end of the R3 string is now tied to the base
-in the top cell. With no switch closed R3 is the whole string, 620 kohm, which
-drops under 10 mV at the cold base current, and a closed switch shorts the
-segments beyond its tap.
+in the top cell. With no switch closed R3 is the whole string, 620 kohm,
+and a closed switch shorts the segments beyond its tap. The start-up deck at
+slow_cold then gave 1.122 V at most over its four cases, at -40 C with the
+10 us ramp, which leaves 78 mV to the row.
