@@ -2,9 +2,10 @@
 # gen_r3sel.py   types out the lunagap_r3sel tap selector netlist
 # ------------------------------------------------------------------------------
 
-import argparse
 import pathlib
 import sys
+
+from lunagap.gen_trim import write_or_check
 
 BITS = 5
 TAPS = 2 ** BITS
@@ -239,35 +240,7 @@ def netlist():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        description="Write the lunagap_r3sel netlist.")
-    parser.add_argument("output", nargs="?", default=str(DEFAULT_OUTPUT),
-                        help="netlist to write (default: ip/lunagap_r3sel.spice)")
-    parser.add_argument("--check", action="store_true",
-                        help="compare the file with the generated text, "
-                             "write nothing")
-    args = parser.parse_args(argv)
-
-    output = pathlib.Path(args.output)
-    text = netlist()
-
-    if args.check:
-        if not output.is_file():
-            print(f"error: {output} does not exist", file=sys.stderr)
-            return 1
-        if output.read_text() != text:
-            print(f"error: {output} differs from the generated netlist",
-                  file=sys.stderr)
-            return 1
-        print(f"{output} is up to date")
-        return 0
-
-    if not output.parent.is_dir():
-        print(f"error: folder {output.parent} does not exist", file=sys.stderr)
-        return 1
-    output.write_text(text)
-    print(f"wrote {output}")
-    return 0
+    return write_or_check("lunagap_r3sel", DEFAULT_OUTPUT, netlist(), argv)
 
 
 if __name__ == "__main__":

@@ -155,18 +155,17 @@ def netlist():
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        description="Write the lunagap_trim netlist.")
-    parser.add_argument("output", nargs="?", default=str(DEFAULT_OUTPUT),
-                        help="netlist to write (default: ip/lunagap_trim.spice)")
+def write_or_check(cell, default, text, argv=None):
+    """Command line of a netlist generator: write the netlist, or with --check
+    compare the file with it."""
+    parser = argparse.ArgumentParser(description=f"Write the {cell} netlist.")
+    parser.add_argument("output", nargs="?", default=str(default),
+                        help=f"netlist to write (default: ip/{cell}.spice)")
     parser.add_argument("--check", action="store_true",
                         help="compare the file with the generated text, "
                              "write nothing")
     args = parser.parse_args(argv)
-
     output = pathlib.Path(args.output)
-    text = netlist()
 
     if args.check:
         if not output.is_file():
@@ -185,6 +184,10 @@ def main(argv=None):
     output.write_text(text)
     print(f"wrote {output}")
     return 0
+
+
+def main(argv=None):
+    return write_or_check("lunagap_trim", DEFAULT_OUTPUT, netlist(), argv)
 
 
 if __name__ == "__main__":
