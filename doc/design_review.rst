@@ -1083,9 +1083,10 @@ tc deck.
 The one-point TC at slow_cold is 15.41 ppm/C on the same circuit (tc deck,
 extracted). Even with every code free, the curvature trim leaves about 4 to 6
 ppm/C at the nominal corners, because the cold end is not measured. At r3 code
-31 the output noise is 31.19 uVrms at tt and 79.68 nV/rtHz at 10 kHz at
-fast_hot (noise deck with r3_code 31, extracted), within the specification's
-40 uVrms and 100 nV/rtHz.
+31 the output noise is 26.64 uVrms at tt and 70.05 nV/rtHz at 10 kHz at
+fast_hot (rows noise_integrated_r3max and noise_10k_r3max in the clean-clone
+run of `make test` of 2026-12-25, extracted), within the specification's 40
+uVrms and 100 nV/rtHz.
 
 The start-up deck found a hazard of the selector. While the supply ramps, the
 core runs from about 1.2 V but a switch conducts only from about 1.6 V, so

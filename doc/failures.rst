@@ -318,3 +318,14 @@ in the top cell. With no switch closed R3 is the whole string, 620 kohm,
 and a closed switch shorts the segments beyond its tap. The start-up deck at
 slow_cold then gave 1.122 V at most over its four cases, at -40 C with the
 10 us ramp, which leaves 78 mV to the row.
+
+28. A failed gmin stepping voided the model at slow_cold
+--------------------------------------------------------
+
+With the kit's self-heating on every npn13G2, the model's single-device deck
+at slow_cold printed a failed dynamic gmin stepping on the way to one
+operating point, and ngspice then converged by true gmin stepping. The model
+voided every run whose log held "stepping failed", so model_agreement, model_tc
+and the two-point rows gave no value at slow_cold in a clean-clone run of CI.
+The model now fails on errors, a transient op, a failed convergence and the
+rest as before, but not on a gmin stepping that another method completes.

@@ -42,9 +42,11 @@ ROW = re.compile(r"^row\s+(.*)$")
 
 # The extracted core's dummy units and rppd bodies make ngspice warn of
 # singular matrices and vmax on its way to each operating point, as in the
-# decks of signoff, so only failures void a run here.
+# decks of signoff, so only failures void a run here. A failed gmin stepping
+# is not one: ngspice goes on to true gmin and source stepping, and only when
+# those fail too does it fall back to a transient op, which voids the run.
 FAILED = re.compile(r"^\s*error|\berror:|abort|fatal|timestep too small|transient op|"
-                    r"no convergence|stepping failed|cannot|can't|undefined|"
+                    r"no convergence|cannot|can't|undefined|"
                     r"unknown (model|subckt|device|parameter)|could not find", re.IGNORECASE)
 
 

@@ -49,63 +49,45 @@ The pins are listed in the following table.
 
 ## 2. Results
 
-The following table holds the figures of `signoff run signoff/lunagap.toml` made on 2026-12-25 on
-the committed netlists by `make datasheet` (report in build/datasheet/run), which ended SIGNOFF
-PASS with every binding row met (the stretch row noise_integrated_stretch is missed) and every
-planted fault caught. Its decks ran the extracted core
-(lunagap_core, drawn by layout/lunagap_core.py) with the amplifier, start-up, selector and filter
-as schematics. signoff prints each row of this models configuration as "met on the schematic"; the
-decks probe the flat nets of the extraction, and their TC figures equal those of tc_core in
-`signoff run signoff/lunagap_core.toml`. The schematic column holds the same rows on the schematic
-core: `make corners` (tables/corners.txt) for the TC, trim and step rows, and `signoff sim
-signoff/lunagap.toml BENCH --schematic` for noise, psrr, loop and supply. The worst value over the
-corners, the 30 mismatch samples at tt and the rows' temperatures, supplies and ramps is given.
+The following table holds the figures of the spec group of `signoff run signoff/lunagap.toml`
+in a clean-clone run of `make test` (.ci/run) made on 2026-12-25 on the committed netlists with
+r3code at its default of 5. Its decks ran the extracted core (lunagap_core, drawn by
+layout/lunagap_core.py) with the amplifier, start-up, both selectors and the filter as
+schematics. In that run the model's single-device deck at slow_cold was voided by a failed gmin
+stepping that a later method completed (design failures, entry 28), so model_agreement and the
+two-point rows gave no value there; the model rows below name the one-corner runs that stand in.
+The worst value over the corners, the 30 mismatch samples at tt and the rows' temperatures,
+supplies and ramps is given.
 
-| Row                      | Limit       | Extracted core (signoff run)          | Schematic                              | Status |
-|--------------------------|-------------|---------------------------------------|----------------------------------------|--------|
-| tc                       | 40 ppm/C    | 15.31 slow_cold, 12.12 fast_hot, 5.85 tt | 9.43 slow_cold, 11.63 fast_hot, 5.51 tt (make corners) | met |
-| tc_mismatch              | 60 ppm/C    | 20.09, worst of 30 samples at tt      | 20.18 (make corners)                   | met    |
-| tc_typical               | 40 ppm/C    | 5.85                                  | 5.51 (make corners)                    | met    |
-| tc_stretch               | 15 ppm/C    | 5.85                                  | 5.51 (make corners)                    | met    |
-| tc_bow                   | 0.7         | 0.653                                 | 0.655 (make corners)                   | met    |
-| vref_trim                | 1.5 mV      | 0.915 at slow_cold                    | 0.712 at slow_cold (make corners)      | met    |
-| vref_trim_mismatch       | 1.5 mV      | 0.948, worst of 30 samples            | 0.920 (make corners)                   | met    |
-| trim_step                | 2.0 mV      | 1.920 at slow_cold, 27 C              | 1.921 at slow_cold (make corners)      | met    |
-| noise_10k                | 100 nV/rtHz | 72.64 at fast_hot                     | 72.59 (noise --schematic)              | met    |
-| noise_integrated         | 40 uVrms    | 24.74 at tt                           | 24.72 (noise --schematic)              | met    |
-| noise_integrated_stretch | 20 uVrms    | 24.74 at tt                           | 24.72 (noise --schematic)              | missed |
-| psrr_1k                  | 50 dB       | 55.62 at tt                           | 55.63 at tt (psrr --schematic)         | met    |
-| supply_current           | 100 uA      | 77.46 at tt                           | 77.52 (supply --schematic)             | met    |
-| startup                  | 1000 us     | 715.86 at slow_cold, -40 C, 10 us ramp | not run: the deck probes the extraction | met |
-| startup_final            | 1 %         | 0.20 at fast_hot, 125 C               | not run                                | met    |
-| vce_max                  | 1.2 V       | 0.80 at slow_cold, -40 C              | not run                                | met    |
-| phase_margin             | 45 deg      | 53.66 at fast_hot, -40 C, 3.0 V       | 53.68 (loop --schematic)               | met    |
-| model_agreement          | 5 ppm/C     | 0.027 at tt, 0.022 slow_cold, 0.007 fast_hot | 0.012 at tt (`make model`)      | met    |
-| model_tc (own row)       | 40 ppm/C    | 15.29 slow_cold, 12.12 fast_hot, 5.83 tt | 5.52 at tt (`make model`)          | met    |
+| Row                      | Limit       | Figure                                             | Run                              |
+|--------------------------|-------------|----------------------------------------------------|----------------------------------|
+| tc                       | 40 ppm/C    | 15.40 slow_cold, 5.81 tt                           | clean-clone signoff run          |
+| tc_mismatch              | 60 ppm/C    | 14.59, worst of 30 samples at tt                   | clean-clone signoff run          |
+| tc_typical, tc_stretch   | 40, 15 ppm/C | 5.81                                              | clean-clone signoff run          |
+| tc_bow                   | 0.7         | 0.651                                              | clean-clone signoff run          |
+| vref_trim                | 1.5 mV      | 0.921 at slow_cold                                 | clean-clone signoff run          |
+| vref_trim_mismatch       | 1.5 mV      | 0.901, worst of 30 samples                         | clean-clone signoff run          |
+| trim_step                | 2.0 mV      | 1.920 at slow_cold, 27 C, over all 128 codes       | clean-clone signoff run          |
+| noise_10k                | 100 nV/rtHz | 62.03 at fast_hot                                  | clean-clone signoff run          |
+| noise_integrated         | 40 uVrms    | 18.69 at tt (the 20 uVrms stretch row is met)      | clean-clone signoff run          |
+| psrr_1k                  | 50 dB       | 67.97 at slow_cold                                 | clean-clone signoff run          |
+| supply_current           | 100 uA      | 77.39 at tt                                        | clean-clone signoff run          |
+| startup                  | 1000 us     | 716.6 at slow_cold, -40 C, 10 us ramp              | clean-clone signoff run          |
+| startup_final            | 1 %         | 0.200 at fast_hot, 125 C                           | clean-clone signoff run          |
+| vce_max                  | 1.2 V       | 1.122 at slow_cold, -40 C, 10 us ramp              | clean-clone signoff run          |
+| phase_margin             | 45 deg      | 62.67 at fast_hot, -40 C, 3.6 V                    | clean-clone signoff run          |
+| model_agreement          | 5 ppm/C     | 0.043 tt, 0.066 fast_hot                           | clean-clone signoff run          |
+| model_agreement          | 5 ppm/C     | slow_cold: see below                               | `signoff sim ... model --corner slow_cold` |
+| tc_two_point (own)       | 10 ppm/C    | 5.55 tt, 5.59 fast_hot; 5.08 slow_cold             | clean-clone run; tp3 run of section 3 |
+| vref_trim_two_point (own)| 1.5 mV      | 0.658 fast_hot, 0.467 tt; 0.916 slow_cold          | as above                         |
+| model_two_point (own)    | 5 ppm/C     | 1.50 fast_hot, 0.018 tt; 0.004 slow_cold           | as above                         |
+| noise_10k_r3max (own)    | 100 nV/rtHz | 70.05 at fast_hot, r3code 31                       | clean-clone signoff run          |
+| noise_integrated_r3max (own) | 40 uVrms | 26.64 at tt, r3code 31                            | clean-clone signoff run          |
 
-The drawn core meets its own rows in `signoff run signoff/lunagap_core.toml` (SIGNOFF PASS): no DRC
-violation, an LVS match of 349 devices and 70 ports, and tc_core of 5.85 / 15.31 / 12.12 ppm/C at
-tt / slow_cold / fast_hot. The core is 14,080 um2 (doc/layout.png). The extracted npn13G2 units run
-with the kit's self-heating, because the extraction does not carry selft=0. On the schematic with
-selft=0 removed the slow_cold TC is also 15.31 ppm/C: the slight heating moves Vref at 27 C enough
-to change the trimmed code there from 27 to 28.
-
-Every planted fault is caught in the two sign-off runs above: R3 ten times too large by tc_typical (168.30 ppm/C), a Miller
-capacitor a tenth of its size by phase_margin (-80.79 deg), and one Q2 unit left unwired in the
-layout by lvs (4 npn13g2 groups in the layout against 3 in the schematic). The R3 fault is
-planted a second time against the model's own row model_tc, which it fails with 79.83 to
-322.24 ppm/C (signoff run of `make datasheet`).
-
-The Vref target of the datasheet is 1.0340 V (bench/trim_search.inc). Untrimmed, code 32 gives
-1.0343 V at tt, and the 63 steps of 1.92 mV span 121 mV (`make corners`, schematic). Over its 90
-mismatch samples one fast_hot sample trims to code 63 and ends 4.15 mV from the target, and the
-string holds 2.17 to 2.91 sigma of the code spread at each corner (signoff/pending). The
-amplifier's input offset is 0.418 mV sigma at tt over 30 samples (`signoff sim bench/corners.toml
-offset --schematic --samples 30`) and 0.347 mV over 300 (`make model`, schematic). The vref pin's DC output resistance is 0.78 to 1.89 Mohm on the
-extracted core (`signoff sim bench/corners.toml leakage`), so vref takes no DC load.
-
-Vref over temperature at the three corners is drawn in doc/vref_temperature.png
-(`python3 -m lunagap.plots`).
+The amplifier's input offset is 0.179 mV sigma at tt over 30 samples (`signoff sim
+bench/corners.toml offset --schematic --samples 30`), 0.418 mV with the earlier pair. The
+vref pin's DC output resistance was 0.78 to 1.89 Mohm on the earlier core (`signoff sim
+bench/corners.toml leakage`), so vref takes no DC load and must be read through a buffer.
 
 ## 3. Two-point trim
 
@@ -124,15 +106,20 @@ The two-point trim takes two insertions, as a production test does:
 The model chose 125 C and -0.6 mV (`make two-point-setting`, tables/two_point_setting.txt).
 vref must be read through a buffer or a meter of at least 1 Gohm, because the pin's DC output
 resistance is about 1 Mohm. The two-point bench runs this procedure on the circuit, and the
-model runs it on its own Vref(T). The following table holds the figures of `signoff sim
-signoff/lunagap.toml two_point --corner tt,slow_cold,fast_hot` (extracted core, offset -0.5
-mV, which picks the same codes in the model).
+model runs it on its own Vref(T). The following table holds the figures of the two-point bench
+in the clean-clone signoff run (offset -0.6 mV) at tt and fast_hot, and of `signoff sim
+signoff/lunagap.toml two_point --corner slow_cold` (offset -0.5 mV, which picks the same codes
+in the model) at slow_cold, all on the extracted core.
 
 | Corner    | r3 code | 27 C code | TC (ppm/C) | Model TC (ppm/C) | Vref at 27 C (mV off) |
 |-----------|---------|-----------|------------|------------------|-----------------------|
 | tt        | 6       | 64        | 5.55       | 5.53             | 0.467                 |
 | slow_cold | 3       | 61        | 5.08       | 5.07             | 0.916                 |
-| fast_hot  | 11      | 66        | 4.09       | 4.09             | 0.384                 |
+| fast_hot  | 10      | 66        | 5.59       | 4.09             | 0.658                 |
+
+At fast_hot the readings put the -0.6 mV aim between r3 codes 10 and 11, and the transistors
+and the model fell on either side of it. Ten mismatch samples at tt (`make two-point-samples`,
+tables/two_point_samples.txt) trimmed to r3 codes 4 to 8 with TC of 4.07 to 5.90 ppm/C.
 
 ## 4. Use
 
