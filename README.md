@@ -55,7 +55,7 @@ r3code at its default of 5. Its decks ran the extracted core (lunagap_core, draw
 layout/lunagap_core.py) with the amplifier, start-up, both selectors and the filter as
 schematics. In that run the model's single-device deck at slow_cold was voided by a failed gmin
 stepping that a later method completed (design failures, entry 28), so model_agreement and the
-two-point rows gave no value there; the model rows below name the one-corner runs that stand in.
+two-point rows gave no value there; the model row at slow_cold names the one-corner run after the repair.
 The worst value over the corners, the 30 mismatch samples at tt and the rows' temperatures,
 supplies and ramps is given.
 
@@ -77,7 +77,7 @@ supplies and ramps is given.
 | vce_max                  | 1.2 V       | 1.122 at slow_cold, -40 C, 10 us ramp              | clean-clone signoff run          |
 | phase_margin             | 45 deg      | 62.67 at fast_hot, -40 C, 3.6 V                    | clean-clone signoff run          |
 | model_agreement          | 5 ppm/C     | 0.043 tt, 0.066 fast_hot                           | clean-clone signoff run          |
-| model_agreement          | 5 ppm/C     | slow_cold: see below                               | `signoff sim ... model --corner slow_cold` |
+| model_agreement          | 5 ppm/C     | 0.086 slow_cold                                    | `signoff sim signoff/lunagap.toml model --corner slow_cold` |
 | tc_two_point (own)       | 10 ppm/C    | 5.55 tt, 5.59 fast_hot; 5.08 slow_cold             | clean-clone run; tp3 run of section 3 |
 | vref_trim_two_point (own)| 1.5 mV      | 0.658 fast_hot, 0.467 tt; 0.916 slow_cold          | as above                         |
 | model_two_point (own)    | 5 ppm/C     | 1.50 fast_hot, 0.018 tt; 0.004 slow_cold           | as above                         |
