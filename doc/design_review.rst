@@ -999,8 +999,10 @@ blocks-bench`. The whole sign-off of both configurations is the run of CI.
    * - B1, B2
      - make typ fails on a fresh clone and starts every start-up case at once.
      - typ depends on layout and passes -j $(JOBS); lunagap/typ.py labels the
-       sweep as the extracted core's.
-     - The README's set-up line in CI's clean clone.
+       sweep as the extracted core's. The README's set-up line installs every
+       package that the project imports.
+     - make typ was not run in a fresh clone in this work, and its run time is
+       not yet stated.
    * - B3, B4
      - The datasheet does not say that vref cannot drive an ADC, and its trim
        procedure cannot be followed on a tester.
