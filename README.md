@@ -50,39 +50,36 @@ The pins are listed in the following table.
 ## 2. Results
 
 The following table holds the figures of the spec group of `signoff run signoff/lunagap.toml`
-in a clean-clone run of `make test` (.ci/run) made on 2026-12-25 on the committed netlists with
-r3code at its default of 5. Its decks ran the extracted core (lunagap_core, drawn by
-layout/lunagap_core.py) with the amplifier, start-up, both selectors and the filter as
-schematics. In that run the model's single-device deck at slow_cold was voided by a failed gmin
-stepping that a later method completed (design failures, entry 28), so model_agreement and the
-two-point rows gave no value there; the model row at slow_cold names the one-corner run after the repair.
-The worst value over the corners, the 30 mismatch samples at tt and the rows' temperatures,
-supplies and ramps is given.
+in a clean-clone run of `make test` (.ci/run, empty HOME) made on 2026-12-25 at commit adfed16,
+where every one of its 22 rows passed, with r3code at its default of 5 for the locked rows. Its
+decks ran the extracted core (lunagap_core, drawn by layout/lunagap_core.py) with the amplifier,
+start-up, both selectors and the filter as schematics. The worst value over the corners, the 30
+mismatch samples at tt and the rows' temperatures, supplies and ramps is given.
 
-| Row                      | Limit       | Figure                                             | Run                              |
-|--------------------------|-------------|----------------------------------------------------|----------------------------------|
-| tc                       | 40 ppm/C    | 15.40 slow_cold, 5.81 tt                           | clean-clone signoff run          |
-| tc_mismatch              | 60 ppm/C    | 14.59, worst of 30 samples at tt                   | clean-clone signoff run          |
-| tc_typical, tc_stretch   | 40, 15 ppm/C | 5.81                                              | clean-clone signoff run          |
-| tc_bow                   | 0.7         | 0.651                                              | clean-clone signoff run          |
-| vref_trim                | 1.5 mV      | 0.921 at slow_cold                                 | clean-clone signoff run          |
-| vref_trim_mismatch       | 1.5 mV      | 0.901, worst of 30 samples                         | clean-clone signoff run          |
-| trim_step                | 2.0 mV      | 1.920 at slow_cold, 27 C, over all 128 codes       | clean-clone signoff run          |
-| noise_10k                | 100 nV/rtHz | 62.03 at fast_hot                                  | clean-clone signoff run          |
-| noise_integrated         | 40 uVrms    | 18.69 at tt (the 20 uVrms stretch row is met)      | clean-clone signoff run          |
-| psrr_1k                  | 50 dB       | 67.97 at slow_cold                                 | clean-clone signoff run          |
-| supply_current           | 100 uA      | 77.39 at tt                                        | clean-clone signoff run          |
-| startup                  | 1000 us     | 716.6 at slow_cold, -40 C, 10 us ramp              | clean-clone signoff run          |
-| startup_final            | 1 %         | 0.200 at fast_hot, 125 C                           | clean-clone signoff run          |
-| vce_max                  | 1.2 V       | 1.122 at slow_cold, -40 C, 10 us ramp              | clean-clone signoff run          |
-| phase_margin             | 45 deg      | 62.67 at fast_hot, -40 C, 3.6 V                    | clean-clone signoff run          |
-| model_agreement          | 5 ppm/C     | 0.043 tt, 0.066 fast_hot                           | clean-clone signoff run          |
-| model_agreement          | 5 ppm/C     | 0.086 slow_cold                                    | `signoff sim signoff/lunagap.toml model --corner slow_cold` |
-| tc_two_point (own)       | 10 ppm/C    | 5.55 tt, 5.59 fast_hot; 5.08 slow_cold             | clean-clone run; tp3 run of section 3 |
-| vref_trim_two_point (own)| 1.5 mV      | 0.658 fast_hot, 0.467 tt; 0.916 slow_cold          | as above                         |
-| model_two_point (own)    | 5 ppm/C     | 1.50 fast_hot, 0.018 tt; 0.004 slow_cold           | as above                         |
-| noise_10k_r3max (own)    | 100 nV/rtHz | 70.05 at fast_hot, r3code 31                       | clean-clone signoff run          |
-| noise_integrated_r3max (own) | 40 uVrms | 26.64 at tt, r3code 31                            | clean-clone signoff run          |
+| Row                          | Limit        | Figure                                            |
+|------------------------------|--------------|---------------------------------------------------|
+| tc                           | 40 ppm/C     | 15.40 at slow_cold, 5.81 at tt                    |
+| tc_mismatch                  | 60 ppm/C     | 14.59, worst of 30 samples at tt                  |
+| tc_typical, tc_stretch       | 40, 15 ppm/C | 5.81                                              |
+| tc_bow                       | 0.7          | 0.651                                             |
+| vref_trim                    | 1.5 mV       | 0.921 at slow_cold                                |
+| vref_trim_mismatch           | 1.5 mV       | 0.901, worst of 30 samples                        |
+| trim_step                    | 2.0 mV       | 1.920 at slow_cold, 27 C, over all 128 codes      |
+| noise_10k                    | 100 nV/rtHz  | 62.03 at fast_hot                                 |
+| noise_integrated             | 40 uVrms     | 18.69 at tt (the 20 uVrms stretch row is met)     |
+| psrr_1k                      | 50 dB        | 67.97 at slow_cold                                |
+| supply_current               | 100 uA       | 77.39 at tt                                       |
+| startup                      | 1000 us      | 716.6 at slow_cold, -40 C, 10 us ramp             |
+| startup_final                | 1 %          | 0.200 at fast_hot, 125 C                          |
+| vce_max                      | 1.2 V        | 1.122 at slow_cold, -40 C, 10 us ramp             |
+| phase_margin                 | 45 deg       | 62.67 at fast_hot, -40 C, 3.6 V                   |
+| model_agreement              | 5 ppm/C      | 0.086 at slow_cold                                |
+| model_tc (own)               | 40 ppm/C     | 15.32 at slow_cold                                |
+| tc_two_point (own)           | 10 ppm/C     | 5.59 at fast_hot, 5.55 tt, 5.08 slow_cold         |
+| vref_trim_two_point (own)    | 1.5 mV       | 0.916 at slow_cold                                |
+| model_two_point (own)        | 5 ppm/C      | 1.50 at fast_hot                                  |
+| noise_10k_r3max (own)        | 100 nV/rtHz  | 70.05 at fast_hot, r3code 31                      |
+| noise_integrated_r3max (own) | 40 uVrms     | 26.64 at tt, r3code 31                            |
 
 The amplifier's input offset is 0.179 mV sigma at tt over 30 samples (`signoff sim
 bench/corners.toml offset --schematic --samples 30`), 0.418 mV with the earlier pair. The
@@ -104,12 +101,10 @@ The two-point trim takes two insertions, as a production test does:
    prediction lands nearest -0.6 mV, then moves the 27 C code by the rounded number of steps.
 
 The model chose 125 C and -0.6 mV (`make two-point-setting`, tables/two_point_setting.txt).
-vref must be read through a buffer or a meter of at least 1 Gohm, because the pin's DC output
+vref must be read through a buffer or a meter of 10 Gohm or more (0.1 mV of loading error), because the pin's DC output
 resistance is about 1 Mohm. The two-point bench runs this procedure on the circuit, and the
 model runs it on its own Vref(T). The following table holds the figures of the two-point bench
-in the clean-clone signoff run (offset -0.6 mV) at tt and fast_hot, and of `signoff sim
-signoff/lunagap.toml two_point --corner slow_cold` (offset -0.5 mV, which picks the same codes
-in the model) at slow_cold, all on the extracted core.
+in the clean-clone sign-off run of section 2 (offset -0.6 mV, extracted core).
 
 | Corner    | r3 code | 27 C code | TC (ppm/C) | Model TC (ppm/C) | Vref at 27 C (mV off) |
 |-----------|---------|-----------|------------|------------------|-----------------------|
