@@ -329,3 +329,12 @@ voided every run whose log held "stepping failed", so model_agreement, model_tc
 and the two-point rows gave no value at slow_cold in a clean-clone run of CI.
 The model now fails on errors, a transient op, a failed convergence and the
 rest as before, but not on a gmin stepping that another method completes.
+
+29. The R3 fault voided the model instead of failing it
+-------------------------------------------------------
+
+With R3 planted ten times too large and the kit's self-heating on every
+npn13G2, the model's single-device deck at tt fell back to a transient op,
+which voids the run, so model_tc gave no value at tt where it must fail. The
+same fault still fails tc_typical. The item stands in the open list until the
+model's single-device deck reaches its operating point with self-heating on.
