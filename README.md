@@ -83,8 +83,9 @@ mismatch samples at tt and the rows' temperatures, supplies and ramps is given.
 
 The amplifier's input offset is 0.179 mV sigma at tt over 30 samples (`signoff sim
 bench/corners.toml offset --schematic --samples 30`), 0.418 mV with the earlier pair. The
-vref pin's DC output resistance was 0.78 to 1.89 Mohm on the earlier core (`signoff sim
-bench/corners.toml leakage`), so vref takes no DC load and must be read through a buffer.
+vref pin's DC output resistance is 0.79 to 1.89 Mohm on the extracted core (`signoff sim
+bench/corners.toml leakage --corner tt,slow_cold,fast_hot`, run by make datasheet-check in the
+clean clone at adfed16), so vref takes no DC load and must be read through a buffer.
 
 ## 3. Two-point trim
 
@@ -113,7 +114,7 @@ in the clean-clone sign-off run of section 2 (offset -0.6 mV, extracted core).
 | fast_hot  | 10      | 66        | 5.59       | 4.09             | 0.658                 |
 
 At fast_hot the readings put the -0.6 mV aim between r3 codes 10 and 11, and the transistors
-and the model fell on either side of it. Ten mismatch samples at tt (`make two-point-samples`,
+and the model fell on either side of it. Ten mismatch samples at tt on the extracted core (`make two-point-samples`,
 tables/two_point_samples.txt) trimmed to r3 codes 4 to 8 with TC of 4.07 to 5.90 ppm/C.
 
 ## 4. Use
