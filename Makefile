@@ -7,7 +7,7 @@ CONFIG  := signoff/lunagap.toml
 CORE    := signoff/lunagap_core.toml
 TYP     := tc trim noise psrr supply startup loop
 TRIM    ?= auto
-JOBS    ?= 4
+JOBS    ?= $(shell nproc)
 RECORD  ?= tables/corners.txt
 QUIET   := amp ptat output
 CROSS   := ss_cold_3v6,ss_hot,ff_cold,ff_hot_3v0,ff_passive_wcs,ss_passive_bcs,tt_res_bcs_cap_wcs
@@ -39,7 +39,7 @@ blocks:
 # Block benches at tt, slow_cold and fast_hot
 # ------------------------------------------------------------------------------
 
-BLOCK_BENCHES ?= r3sel
+BLOCK_BENCHES ?= r3sel trim
 
 blocks-bench:
 	$(PYTHON) -m lunagap.block_bench $(BLOCK_BENCHES) --jobs $(JOBS)
@@ -148,14 +148,14 @@ two-point-samples: layout
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: unit pending rules signoff datasheet-check
+test: unit pending rules blocks-bench signoff datasheet-check
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
-	signoff run $(CONFIG)
-	signoff run $(CORE)
+	signoff run $(CONFIG) -j $(JOBS)
+	signoff run $(CORE) -j $(JOBS)
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -7,10 +7,6 @@ vsup   vsup  0     dc {vdd}
 rsup   vsup  vdd   10
 .include $ROOT/bench/pins.inc
 
-* one-point sweep that writes the temperature beside vref
-vtsweep tsweep 0 0
-rtsweep tsweep 0 1meg
-
 .include $ROOT/bench/trim_search.inc
 
 .control
@@ -19,17 +15,32 @@ let vref_27c_v = v(vref)
 let vref_error_mv = 1000 * abs(v(vref) - $target)
 echo "code = $best"
 print vref_27c_v vref_error_mv
+set trim_plot = $curplot
 
-* temperature sweep at the trimmed code, with the drop across R3
+* Temperature sweeps at the trimmed code, with the drop across R3. A sweep
+* carries its solution from point to point, where each operating point starts
+* again from zero. The two parts sit either side of the trim's own 27 C point.
+* The sweep sets each point's temperature itself, and the circuit's own is put
+* back to the corner's, as signoff expects of a run at that corner.
+option temp = $corner_temp
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
-  option temp = $t
-  dc vtsweep $t $t 1
-  wrdata tc_sweep.txt v(vref)
-  let r3_drop = v(xdut.x) - v(xdut.b3)
-  wrdata bow_sweep.txt r3_drop
-  unset wr_vecnames
-end
+dc temp -40 25 5
+let r3_drop = v(xdut.x) - v(xdut.b3)
+wrdata tc_sweep.txt v(vref)
+wrdata bow_sweep.txt r3_drop
+unset wr_vecnames
+
+setplot $trim_plot
+let sweep_temp = 27
+setscale sweep_temp
+let r3_drop = v(xdut.x) - v(xdut.b3)
+wrdata tc_sweep.txt v(vref)
+wrdata bow_sweep.txt r3_drop
+
+dc temp 30 125 5
+let r3_drop = v(xdut.x) - v(xdut.b3)
+wrdata tc_sweep.txt v(vref)
+wrdata bow_sweep.txt r3_drop
 .endc

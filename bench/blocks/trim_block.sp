@@ -87,13 +87,77 @@ xsource60  tap60  tap_source step=60
 xsource61  tap61  tap_source step=61
 xsource62  tap62  tap_source step=62
 xsource63  tap63  tap_source step=63
+xsource64  tap64  tap_source step=64
+xsource65  tap65  tap_source step=65
+xsource66  tap66  tap_source step=66
+xsource67  tap67  tap_source step=67
+xsource68  tap68  tap_source step=68
+xsource69  tap69  tap_source step=69
+xsource70  tap70  tap_source step=70
+xsource71  tap71  tap_source step=71
+xsource72  tap72  tap_source step=72
+xsource73  tap73  tap_source step=73
+xsource74  tap74  tap_source step=74
+xsource75  tap75  tap_source step=75
+xsource76  tap76  tap_source step=76
+xsource77  tap77  tap_source step=77
+xsource78  tap78  tap_source step=78
+xsource79  tap79  tap_source step=79
+xsource80  tap80  tap_source step=80
+xsource81  tap81  tap_source step=81
+xsource82  tap82  tap_source step=82
+xsource83  tap83  tap_source step=83
+xsource84  tap84  tap_source step=84
+xsource85  tap85  tap_source step=85
+xsource86  tap86  tap_source step=86
+xsource87  tap87  tap_source step=87
+xsource88  tap88  tap_source step=88
+xsource89  tap89  tap_source step=89
+xsource90  tap90  tap_source step=90
+xsource91  tap91  tap_source step=91
+xsource92  tap92  tap_source step=92
+xsource93  tap93  tap_source step=93
+xsource94  tap94  tap_source step=94
+xsource95  tap95  tap_source step=95
+xsource96  tap96  tap_source step=96
+xsource97  tap97  tap_source step=97
+xsource98  tap98  tap_source step=98
+xsource99  tap99  tap_source step=99
+xsource100 tap100 tap_source step=100
+xsource101 tap101 tap_source step=101
+xsource102 tap102 tap_source step=102
+xsource103 tap103 tap_source step=103
+xsource104 tap104 tap_source step=104
+xsource105 tap105 tap_source step=105
+xsource106 tap106 tap_source step=106
+xsource107 tap107 tap_source step=107
+xsource108 tap108 tap_source step=108
+xsource109 tap109 tap_source step=109
+xsource110 tap110 tap_source step=110
+xsource111 tap111 tap_source step=111
+xsource112 tap112 tap_source step=112
+xsource113 tap113 tap_source step=113
+xsource114 tap114 tap_source step=114
+xsource115 tap115 tap_source step=115
+xsource116 tap116 tap_source step=116
+xsource117 tap117 tap_source step=117
+xsource118 tap118 tap_source step=118
+xsource119 tap119 tap_source step=119
+xsource120 tap120 tap_source step=120
+xsource121 tap121 tap_source step=121
+xsource122 tap122 tap_source step=122
+xsource123 tap123 tap_source step=123
+xsource124 tap124 tap_source step=124
+xsource125 tap125 tap_source step=125
+xsource126 tap126 tap_source step=126
+xsource127 tap127 tap_source step=127
 
 * ------------------------------------------------------------------------------
 * Supply and code pins
 * ------------------------------------------------------------------------------
 
 * The DC values set the code for the operating points. The transient steps
-* every bit from 0 to 1 at 10 us and back at 50 us, so the code goes 0, 63, 0.
+* every bit from 0 to 1 at 10 us and back at 50 us, so the code goes 0, 127, 0.
 vsupply  vdd    0  dc {vdd}  ac 1
 vcode0   drive0 0  dc 0  pulse(0 {vdd} 10u 1u 1u 39u 100u)
 vcode1   drive1 0  dc 0  pulse(0 {vdd} 10u 1u 1u 39u 100u)
@@ -101,24 +165,31 @@ vcode2   drive2 0  dc 0  pulse(0 {vdd} 10u 1u 1u 39u 100u)
 vcode3   drive3 0  dc 0  pulse(0 {vdd} 10u 1u 1u 39u 100u)
 vcode4   drive4 0  dc 0  pulse(0 {vdd} 10u 1u 1u 39u 100u)
 vcode5   drive5 0  dc 0  pulse(0 {vdd} 10u 1u 1u 39u 100u)
+vcode6   drive6 0  dc 0  pulse(0 {vdd} 10u 1u 1u 39u 100u)
 rcode0   drive0 code0  1k  noisy=0
 rcode1   drive1 code1  1k  noisy=0
 rcode2   drive2 code2  1k  noisy=0
 rcode3   drive3 code3  1k  noisy=0
 rcode4   drive4 code4  1k  noisy=0
 rcode5   drive5 code5  1k  noisy=0
+rcode6   drive6 code6  1k  noisy=0
 
 * ------------------------------------------------------------------------------
 * Selector and filter load
 * ------------------------------------------------------------------------------
 
-xtrim vdd 0 code0 code1 code2 code3 code4 code5
-+ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
-+ tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25
-+ tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37
-+ tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49
-+ tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61
-+ tap62 tap63 out lunagap_trim
+xtrim vdd 0 code0 code1 code2 code3 code4 code5 code6 tap0 tap1 tap2 tap3 tap4
++ tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17
++ tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29
++ tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41
++ tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53
++ tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 tap64 tap65
++ tap66 tap67 tap68 tap69 tap70 tap71 tap72 tap73 tap74 tap75 tap76 tap77
++ tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89
++ tap90 tap91 tap92 tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101
++ tap102 tap103 tap104 tap105 tap106 tap107 tap108 tap109 tap110 tap111 tap112
++ tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122 tap123
++ tap124 tap125 tap126 tap127 out lunagap_trim
 xfilter out vref 0 lunagap_filter
 cload   vref 0 2p
 
@@ -149,7 +220,7 @@ let vout0 = 0
 let ron = 0
 let error_uv = 0
 let ron_kohm = 0
-let ron63 = -1
+let ron127 = -1
 let low_error_uv = 1e9
 let high_error_uv = 1e9
 let low_ron_kohm = -1
@@ -177,10 +248,10 @@ op
 let supply = v(vdd)
 echo "vdd_v = $&supply"
 destroy all
-while code < 64
+while code < 128
   let bit = 0
   let rest = code
-  while bit < 6
+  while bit < 7
     let level = rest - 2 * floor(rest / 2)
     let rest = floor(rest / 2)
     let value = level * supply
@@ -234,7 +305,7 @@ while code < 64
   let code = code + 1
 end
 alter itest dc = 0
-if code < 64
+if code < 128
   echo "FAILED only $&code codes were measured"
   set bench_failed
 end
@@ -260,14 +331,14 @@ end
 * Ends of the tap range
 * ------------------------------------------------------------------------------
 
-* Over the corners the taps sit anywhere between about 0.9 and 1.3 V, so code 0
-* is run again with tap0 at 0.9 V and code 63 with tap63 at 1.3 V, where the
+* Over the corners the taps sit anywhere between about 0.9 and 1.35 V, so code 0
+* is run again with tap0 at 0.9 V and code 127 with tap127 at 1.35 V, where the
 * body effect is largest.
 alter v.xsource0.vsource dc = 0.9
-alter v.xsource63.vsource dc = 1.3
+alter v.xsource127.vsource dc = 1.35
 
 let bit = 0
-while bit < 6
+while bit < 7
   alter vcode$&bit dc = 0
   let bit = bit + 1
 end
@@ -292,7 +363,7 @@ echo "code_0_at_0p9v_error_uv = $&low_error_uv"
 echo "code_0_at_0p9v_ron_kohm = $&low_ron_kohm"
 
 let bit = 0
-while bit < 6
+while bit < 7
   alter vcode$&bit dc = $&supply
   let bit = bit + 1
 end
@@ -308,14 +379,14 @@ let vout_now = v(out)
 destroy all
 alter itest dc = 0
 if vout0 = -1 | vout_now = -1
-  echo "FAILED operating point, code 63 at 1.3 V"
+  echo "FAILED operating point, code 127 at 1.35 V"
   set bench_failed
 end
-let high_error_uv = (vout0 - 1.3) * 1e6
-let ron63 = (vout0 - vout_now) / itest_a - 1k
-let high_ron_kohm = ron63 / 1k
-echo "code_63_at_1p3v_error_uv = $&high_error_uv"
-echo "code_63_at_1p3v_ron_kohm = $&high_ron_kohm"
+let high_error_uv = (vout0 - 1.35) * 1e6
+let ron127 = (vout0 - vout_now) / itest_a - 1k
+let high_ron_kohm = ron127 / 1k
+echo "code_127_at_1p35v_error_uv = $&high_error_uv"
+echo "code_127_at_1p35v_ron_kohm = $&high_ron_kohm"
 if abs(low_error_uv) > 100 | abs(high_error_uv) > 100
   echo "FAILED an end of the tap range is 0.1 mV or more off its tap"
   set bench_failed
@@ -326,7 +397,7 @@ if low_ron_kohm <= 0 | high_ron_kohm <= 0
 end
 
 * ------------------------------------------------------------------------------
-* Switch noise, code 63 with tap63 at 1.3 V
+* Switch noise, code 127 with tap127 at 1.35 V
 * ------------------------------------------------------------------------------
 
 * This path has the highest resistance. At 100 Hz the filter input is far
@@ -351,8 +422,8 @@ if density_100k = -1
   set bench_failed
 end
 let kelvin = 273.15 + corner_temp
-if ron63 > 0
-  let thermal = sqrt(4 * 1.380649e-23 * kelvin * ron63)
+if ron127 > 0
+  let thermal = sqrt(4 * 1.380649e-23 * kelvin * ron127)
 end
 if thermal > 0 & density_100 > 0
   let ratio = density_100 / thermal
@@ -360,8 +431,8 @@ end
 let density_100_nv = density_100 * 1e9
 let density_100k_nv = density_100k * 1e9
 let thermal_nv = thermal * 1e9
-echo "noise_code63_100hz_nv = $&density_100_nv"
-echo "noise_code63_100khz_nv = $&density_100k_nv"
+echo "noise_code127_100hz_nv = $&density_100_nv"
+echo "noise_code127_100khz_nv = $&density_100k_nv"
 echo "noise_thermal_expected_nv = $&thermal_nv"
 echo "noise_to_thermal_ratio = $&ratio"
 if density_100 <= 0
@@ -375,20 +446,20 @@ end
 destroy all
 
 * ------------------------------------------------------------------------------
-* Code step 0 to 63 and back
+* Code step 0 to 127 and back
 * ------------------------------------------------------------------------------
 
 option reltol=1e-4 vntol=1e-6 abstol=1e-12
 alter v.xsource0.vsource dc = 1.0
-alter v.xsource63.vsource dc = 1.1134
+alter v.xsource127.vsource dc = 1.2286
 let bit = 0
-while bit < 6
+while bit < 7
   alter vcode$&bit dc = 0
   let bit = bit + 1
 end
 save out
 tran 50n 90u
-let mid_swing = 1.0 + 31.5 * 1.8m
+let mid_swing = 1.0 + 63.5 * 1.8m
 meas tran t_up when v(out)=$&mid_swing rise=1
 meas tran t_down when v(out)=$&mid_swing fall=1
 if t_up = -1

@@ -102,8 +102,8 @@ The two-point trim takes two insertions, as a production test does:
    prediction lands nearest -0.6 mV, then moves the 27 C code by the rounded number of steps.
 
 The model chose 125 C and -0.6 mV (`make two-point-setting`, tables/two_point_setting.txt).
-vref must be read through a buffer or a meter of 10 Gohm or more (0.1 mV of loading error), because the pin's DC output
-resistance is about 1 Mohm. The two-point bench runs this procedure on the circuit, and the
+vref must be read through a buffer or a meter of 20 Gohm or more, because the pin's DC output
+resistance is up to 1.89 Mohm: a 20 Gohm meter then loads vref by 0.098 mV, and a 10 Gohm meter by 0.195 mV. The two-point bench runs this procedure on the circuit, and the
 model runs it on its own Vref(T). The following table holds the figures of the two-point bench
 in the clean-clone sign-off run of section 2 (offset -0.6 mV, extracted core).
 
