@@ -35,10 +35,15 @@ TEMPS_C = tuple(sorted(set(range(-40, 126, 5)) | {27}))
 NOMINAL_C = 27.0
 CODE_PROBE = 64
 UNIT_PROBE_V = 0.05
+CURRENT_TOLERANCE = 1e-9
 BOLTZMANN_OVER_Q = 8.617333262e-5
 
+# 27 C alone, then outward from it. Each dc sweep starts from zero and carries
+# its solution from point to point, so no start from zero lies above 30 C,
+# where the direct Newton iteration of an npn13G2 with self-heating gives NaN.
+SWEEP_PARTS = ((27, 27, 1), (25, -40, -5), (30, 125, 5))
+
 TARGET = re.compile(r"^\.param\s+vref_target\s*=\s*([0-9.]+)\s*$", re.MULTILINE)
-ROW = re.compile(r"^row\s+(.*)$")
 
 # The extracted core's dummy units and rppd bodies make ngspice warn of
 # singular matrices and vmax on its way to each operating point, as in the
@@ -200,55 +205,61 @@ def run_deck(folder, name, text, outputs):
     return run_kit_deck(folder, name, text, outputs, bad_log=FAILED)
 
 
-def rows(log, name, count, where):
-    """The 'row' lines that a deck echoed, as an array of count columns."""
-    values = []
-    for line in log.splitlines():
-        match = ROW.match(line.strip())
-        if match is None:
-            continue
-        fields = match.group(1).split()
-        if len(fields) != count:
-            raise ModelError(f"{where}: a row of {name} has {len(fields)} fields, expected {count}")
-        try:
-            values.append([float(field) for field in fields])
-        except ValueError:
-            raise ModelError(f"{where}: a row of {name} holds a non-number: {line.strip()!r}") \
-                from None
-    table = np.array(values, dtype=float)
-    if table.shape != (len(TEMPS_C), count):
-        raise ModelError(f"{where}: {len(values)} rows of {name}, expected {len(TEMPS_C)}")
-    if not np.all(np.isfinite(table)):
-        raise ModelError(f"{where}: {name} holds a value that is not finite")
-    if not np.allclose(table[:, 0], TEMPS_C):
-        raise ModelError(f"{where}: the rows of {name} are not at the sweep's temperatures")
-    return table
+def sweep_temperatures(parts=SWEEP_PARTS):
+    """The temperatures of the sweep parts in the order that ngspice solves them."""
+    temps = []
+    for start, stop, step in parts:
+        count = int(round((stop - start) / step)) + 1
+        if count < 1 or not np.isclose(start + step * (count - 1), stop):
+            raise ModelError(f"dc temp {start} {stop} {step} does not end on its stop")
+        temps += [start + step * index for index in range(count)]
+    return temps
 
 
-def temperature_loop(before, after, echoes):
-    """Each temperature from 27 C outward, so the operating point follows."""
-    up = [t for t in TEMPS_C if t >= NOMINAL_C]
-    down = [t for t in reversed(TEMPS_C) if t < NOMINAL_C]
-    lines = []
-    for temps in (up, down):
-        for temp in temps:
-            lines.append(f"option temp = {temp}")
-            lines += before(temp)
-            lines.append("op")
-            lines += after
-            lines.append(f"echo \"row {temp} {' '.join(f'$&{e}' for e in echoes)}\"")
-        lines.append("")
+def temperature_sweep(vectors, data, saves=()):
+    """Control lines that solve the deck at every temperature of the sweep parts
+    and append vectors, {name: expression}, to the file data."""
+    lines = [f"save {' '.join(saves)}"] if saves else []
+    lines += ["set wr_singlescale", "set wr_vecnames", "set appendwrite"]
+    for start, stop, step in SWEEP_PARTS:
+        lines.append(f"dc temp {start} {stop} {step}")
+        lines += [f"let {name} = {expression}" for name, expression in vectors.items()]
+        lines += [f"wrdata {data} {' '.join(vectors)}", "unset wr_vecnames"]
     return lines
 
 
-def sorted_rows(log, name, count, where):
+def sweep_rows(path, names, where=None):
+    """The columns that temperature_sweep wrote, one row a temperature of
+    TEMPS_C in ascending order, the temperature first."""
+    path = Path(path)
+    where = where or path
+    try:
+        lines = [line.split() for line in path.read_text(encoding="ascii").splitlines()
+                 if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"{where}: cannot read the sweep ({error})") from None
+    header = ["temp-sweep"] + list(names)
+    if not lines or lines[0] != header:
+        found = " ".join(lines[0]) if lines else "an empty file"
+        raise ModelError(f"{where}: expected the header {' '.join(header)!r}, found {found!r}")
     values = []
-    for line in log.splitlines():
-        match = ROW.match(line.strip())
-        if match is not None:
-            values.append(line.strip())
-    text = "\n".join(sorted(values, key=lambda row: float(row.split()[1])))
-    return rows(text, name, count, where)
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(header):
+            raise ModelError(f"{where}: row {number} has {len(fields)} fields, "
+                             f"expected {len(header)}")
+        if not all(boxtc.NUMBER.fullmatch(field) for field in fields):
+            raise ModelError(f"{where}: row {number} holds a non-number: {' '.join(fields)!r}")
+        values.append([float(field) for field in fields])
+    table = np.array(values, dtype=float).reshape(-1, len(header))
+    if not np.all(np.isfinite(table)):
+        raise ModelError(f"{where}: a value is not finite")
+    table = table[np.argsort(table[:, 0], kind="stable")]
+    if table.shape[0] != len(TEMPS_C) or not np.allclose(table[:, 0], TEMPS_C, rtol=0,
+                                                          atol=1e-6):
+        raise ModelError(f"{where}: {table.shape[0]} rows at "
+                         f"{', '.join(f'{temp:g}' for temp in table[:, 0])} C, expected one at "
+                         f"each of {', '.join(f'{temp:g}' for temp in TEMPS_C)} C")
+    return table
 
 
 def include_inline(path, defined, root=ROOT):
@@ -299,16 +310,14 @@ def unit_resistors(corner, core, folder):
     """Each rppd geometry of the chains, one unit at UNIT_PROBE_V."""
     shapes = core.geometries()
     lines = [corner.prologue("rppd units against temperature")]
-    echoes = []
     for index, (width, length, bends) in enumerate(shapes):
         lines += [f"vr{index} r{index} 0 {UNIT_PROBE_V}",
                   f"xr{index} r{index} 0 0 rppd w={width} l={length} b={bends}"]
-        echoes.append(f"ohm{index}")
-    after = [f"let ohm{index} = {UNIT_PROBE_V} / (-i(vr{index}))" for index in range(len(shapes))]
-    loop = temperature_loop(lambda temp: [], after, echoes)
-    control = [".control", "set num_threads=1", "set numdgt=10"] + loop + [".endc", ".end"]
-    log = run_deck(folder, "units", "\n".join(lines + control) + "\n", [])
-    table = sorted_rows(log, "units", len(shapes) + 1, folder / "units.sp")
+    vectors = {f"ohm{index}": f"{UNIT_PROBE_V} / (-i(vr{index}))" for index in range(len(shapes))}
+    control = [".control", "set num_threads=1", "set numdgt=10"]
+    control += temperature_sweep(vectors, "units.txt") + [".endc", ".end"]
+    run_deck(folder, "units", "\n".join(lines + control) + "\n", ["units.txt"])
+    table = sweep_rows(folder / "units.txt", vectors)
     values = {shape: table[:, index + 1] for index, shape in enumerate(shapes)}
     for shape, ohms in values.items():
         if np.any(ohms <= 0):
@@ -338,22 +347,22 @@ def core_bench(corner, core, amplifier, folder, r1, r2_full):
              "vsup   vsup  0     dc {vdd}",
              "rsup   vsup  vdd   10",
              include_inline(ROOT / "bench" / "pins.inc", defined)]
-    echoes = ["ve2", "vtop", "vx"]
-    after = [f"let ve2 = v({probes['e2']})",
-             f"let vtop = v({probes['top']})",
-             f"let vx = v({probes['x']})"]
+    vectors = {"ve2": f"v({probes['e2']})", "vtop": f"v({probes['top']})",
+               "vx": f"v({probes['x']})"}
+    saves = [f"v({probe})" for probe in probes.values()]
     for name, (device, path) in mos.items():
-        model_name = device.model.lower()
-        echoes += [f"gm_{name}", f"id_{name}"]
-        after += [f"let gm_{name} = @n.{path}.n{model_name}[gm]",
-                  f"let id_{name} = abs(@n.{path}.n{model_name}[ids])"]
+        instance = f"@n.{path}.n{device.model.lower()}"
+        vectors[f"gm_{name}"] = f"{instance}[gm]"
+        vectors[f"id_{name}"] = f"abs({instance}[ids])"
+        saves += [f"{instance}[gm]", f"{instance}[ids]"]
+
     # code 64 on the pins
-    control = [".control", "set num_threads=1", "set numdgt=10", "op",
-               "let level = v(vsup)",
+    control = [".control", "set num_threads=1", "set numdgt=10",
+               "let level = @vsup[dc]",
                "alter vc6 dc = $&level"]
-    control += temperature_loop(lambda temp: [], after, echoes) + [".endc", ".end"]
-    log = run_deck(folder, "core", "\n".join(lines + control) + "\n", [])
-    table = sorted_rows(log, "core", 1 + len(echoes), folder / "core.sp")
+    control += temperature_sweep(vectors, "core.txt", saves) + [".endc", ".end"]
+    run_deck(folder, "core", "\n".join(lines + control) + "\n", ["core.txt"])
+    table = sweep_rows(folder / "core.txt", vectors)
     i_core = table[:, 1] / r1
     i_out = (table[:, 2] - table[:, 3]) / r2_full
     if np.any(i_core <= 0) or np.any(i_out <= 0):
@@ -405,38 +414,57 @@ def resistor_spread(corner, shapes, folder, count=200):
     return spread
 
 
+def follow_temperature(temps, values):
+    """A B-source expression that takes each value at its temperature of a sweep."""
+    pairs = [f"{temp:g}, {value:.12e}" for temp, value in zip(temps, values)]
+    lines = ["pwl(temper,"]
+    for start in range(0, len(pairs), 3):
+        lines.append("+ " + ", ".join(pairs[start:start + 3])
+                     + ("," if start + 3 < len(pairs) else ")"))
+    return "\n".join(lines)
+
+
 def bipolar_units(corner, core, folder, i_core, i_out):
     """Q1, one Q2 unit and one Q3 unit, each diode-connected at its current."""
     units = {"q1": (core.q1[0], i_core),
              "q2": (core.q2[0], i_core / len(core.q2)),
              "q3": (core.q3[0], i_out / len(core.q3))}
     lines = [corner.prologue("npn13G2 units against temperature")]
-    for name, (device, _) in units.items():
-        lines += [f"i{name} 0 c{name} dc 1u",
+
+    # Each current follows temper, so one sweep sets every unit's own current,
+    # and the current that each unit ran at is read back.
+    vectors = {}
+    for name, (device, current) in units.items():
+        lines += [f"vs{name} 0 s{name} 0",
+                  f"b{name} s{name} c{name} i = {follow_temperature(TEMPS_C, current)}",
                   f"v{name} c{name} b{name} 0",
                   f"x{name} c{name} b{name} 0 0 {device.card()}"]
-    position = {temp: index for index, temp in enumerate(TEMPS_C)}
+        vectors.update({f"vbe_{name}": f"v(c{name})", f"ib_{name}": f"i(v{name})",
+                        f"is_{name}": f"i(vs{name})"})
+    control = [".control", "set num_threads=1", "set numdgt=10"]
+    control += temperature_sweep(vectors, "bipolar.txt") + [".endc", ".end"]
+    run_deck(folder, "bipolar", "\n".join(lines + control) + "\n", ["bipolar.txt"])
+    table = sweep_rows(folder / "bipolar.txt", vectors)
+    return unit_terms(table, {name: current for name, (_, current) in units.items()},
+                      folder / "bipolar.sp")
 
-    def body(temp):
-        return [f"alter i{name} dc = {current[position[temp]]:.9e}"
-                for name, (_, current) in units.items()]
 
-    echoes = []
-    for name in units:
-        echoes += [f"vbe_{name}", f"ib_{name}"]
-    after = []
-    for name in units:
-        after += [f"let vbe_{name} = v(c{name})", f"let ib_{name} = i(v{name})"]
-    loop = temperature_loop(body, after, echoes)
-    control = [".control", "set num_threads=1", "set numdgt=10"] + loop + [".endc", ".end"]
-    log = run_deck(folder, "bipolar", "\n".join(lines + control) + "\n", [])
-    table = sorted_rows(log, "bipolar", 7, folder / "bipolar.sp")
+def unit_terms(table, currents, where):
+    """VBE and beta of each unit from the bipolar sweep, whose columns are VBE,
+    base current and forced current of each unit in turn. Every unit must have
+    run at the current that it was given."""
+    if table.shape[1] != 1 + 3 * len(currents):
+        raise ModelError(f"{where}: {table.shape[1]} columns for {len(currents)} units")
     result = {}
-    for index, (name, (_, current)) in enumerate(units.items()):
-        vbe = table[:, 1 + 2 * index]
-        base = table[:, 2 + 2 * index]
+    for index, (name, current) in enumerate(currents.items()):
+        vbe, base, forced = table[:, 1 + 3 * index:4 + 3 * index].T
+        mismatch = np.abs(forced / current - 1)
+        if not np.all(mismatch <= CURRENT_TOLERANCE):
+            worst = int(np.argmax(mismatch))
+            raise ModelError(f"{where}: {name} ran at {forced[worst]:.6e} A at "
+                             f"{table[worst, 0]:g} C, set {current[worst]:.6e} A")
         if np.any(base <= 0) or np.any(vbe <= 0):
-            raise ModelError(f"{folder / 'bipolar.sp'}: {name} has no base current or VBE")
+            raise ModelError(f"{where}: {name} has no base current or VBE")
         result[name] = (vbe, (current - base) / base)
     return result
 

@@ -2,6 +2,8 @@
 # test_model.py   model equations, trim code and bench outputs
 # ------------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -104,33 +106,101 @@ def test_box_tc_of_flat_reference_is_zero():
 # bench outputs
 # ------------------------------------------------------------------------------
 
-def echo_log(values, skip=None, temps=model.TEMPS_C):
-    lines = ["Circuit: lunagap model"]
-    for temp in reversed(temps):
-        if temp == skip:
-            continue
-        lines.append(f"row {temp} {values(temp)}")
-    return "\n".join(lines)
+CASES = Path(__file__).parent / "cases"
+UNIT_COLUMNS = ["ohm0", "ohm1"]
 
 
-def test_rows_sorted_in_either_order():
-    log = echo_log(lambda temp: f"{temp / 1000:.4f} 1")
-    table = model.sorted_rows(log, "units", 3, "case")
+def test_sweep_parts_cover_the_temperatures_once():
+    temps = model.sweep_temperatures()
+    assert sorted(temps) == list(model.TEMPS_C)
+    assert len(set(temps)) == len(temps)
+    assert temps[0] == model.NOMINAL_C
+
+
+def test_sweep_part_off_its_stop_fails():
+    with pytest.raises(ModelError, match="does not end"):
+        model.sweep_temperatures(((30, 124, 5),))
+
+
+def test_sweep_lines_write_every_part():
+    lines = model.temperature_sweep({"ve2": "v(e2)", "gm": "@n.m1[gm]"}, "core.txt",
+                                    ["v(e2)", "@n.m1[gm]"])
+    assert lines[0] == "save v(e2) @n.m1[gm]"
+    sweeps = [line for line in lines if line.startswith("dc temp")]
+    assert sweeps == [f"dc temp {start} {stop} {step}" for start, stop, step in model.SWEEP_PARTS]
+    assert lines.count("wrdata core.txt ve2 gm") == len(model.SWEEP_PARTS)
+
+
+def test_sweep_rows_sorted_from_the_parts():
+    table = model.sweep_rows(CASES / "model_sweep_units.txt", UNIT_COLUMNS)
+    assert table.shape == (len(model.TEMPS_C), 3)
     assert np.allclose(table[:, 0], model.TEMPS_C)
-    assert np.allclose(table[:, 1], TEMPS / 1000)
+    assert np.all(np.diff(table[:, 1]) > 0)
+    nominal = table[np.isclose(table[:, 0], 27.0)][0]
+    assert nominal[1] == pytest.approx(1.9995470285e4, rel=1e-12)
 
 
-def test_missing_row_fails():
-    log = echo_log(lambda temp: "1.0 2.0", skip=85)
-    with pytest.raises(ModelError, match="rows of units"):
-        model.sorted_rows(log, "units", 3, "case")
+@pytest.mark.parametrize("case, message", [
+    ("model_sweep_missing_row.txt", "34 rows"),
+    ("model_sweep_repeated_part.txt", "36 rows"),
+    ("model_sweep_nan.txt", "non-number"),
+    ("model_sweep_no_header.txt", "header"),
+    ("model_sweep_short_row.txt", "2 fields"),
+])
+def test_bad_sweep_fails(case, message):
+    with pytest.raises(ModelError, match=message):
+        model.sweep_rows(CASES / case, UNIT_COLUMNS)
 
 
-@pytest.mark.parametrize("garbled", ["1.0 volts", "nan 2.0", "1.0"])
-def test_garbled_row_fails(garbled):
-    log = echo_log(lambda temp: garbled if temp == 50 else "1.0 2.0")
-    with pytest.raises(ModelError):
-        model.sorted_rows(log, "units", 3, "case")
+def test_sweep_of_other_columns_fails():
+    with pytest.raises(ModelError, match="header"):
+        model.sweep_rows(CASES / "model_sweep_units.txt", ["ohm0", "ohm2"])
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(ModelError, match="cannot read"):
+        model.sweep_rows(tmp_path / "units.txt", UNIT_COLUMNS)
+
+
+def test_current_follows_temperature():
+    currents = 4e-6 + 1e-8 * TEMPS
+    expression = model.follow_temperature(model.TEMPS_C, currents)
+    assert expression.startswith("pwl(temper,")
+    assert expression.endswith(")")
+    numbers = [float(field) for field in
+               expression.removeprefix("pwl(temper,").rstrip(")").replace("+", " ").replace(",", " ")
+               .split()]
+    assert np.allclose(numbers[0::2], model.TEMPS_C, rtol=0, atol=0)
+    assert np.allclose(numbers[1::2], currents, rtol=1e-12, atol=0)
+
+
+def bipolar_table(forced_scale=1.0):
+    currents = {"q1": np.full(TEMPS.size, 4e-6), "q3": np.full(TEMPS.size, 5e-6)}
+    columns = [TEMPS]
+    for current in currents.values():
+        columns += [np.full(TEMPS.size, 0.7), current / 401, current * forced_scale]
+    return np.column_stack(columns), currents
+
+
+def test_unit_terms_give_beta():
+    table, currents = bipolar_table()
+    terms = model.unit_terms(table, currents, "case")
+    assert np.allclose(terms["q3"][1], 400)
+    assert np.allclose(terms["q1"][0], 0.7)
+
+
+def test_unit_at_another_current_fails():
+    table, currents = bipolar_table()
+    table[12, 6] *= 1 + 1e-6
+    with pytest.raises(ModelError, match="q3 ran at"):
+        model.unit_terms(table, currents, "case")
+
+
+def test_unit_without_base_current_fails():
+    table, currents = bipolar_table()
+    table[3, 2] = 0.0
+    with pytest.raises(ModelError, match="no base current"):
+        model.unit_terms(table, currents, "case")
 
 
 def test_missing_environment_fails(monkeypatch):
