@@ -338,3 +338,37 @@ npn13G2, the model's single-device deck at tt fell back to a transient op,
 which voids the run, so model_tc gave no value at tt where it must fail. The
 same fault still fails tc_typical. The item stands in the open list until the
 model's single-device deck reaches its operating point with self-heating on.
+
+30. Single-device operating points above 60 C
+---------------------------------------------
+
+Design failure 29 came from the start from zero of every operating point. A
+diode-connected npn13G2 unit at 5 uA with the kit's self-heating reached its
+operating point by direct Newton iteration from -40 to 60 C, but from 65 to
+125 C the iteration gave NaN for the device temperature and only dynamic gmin
+stepping found the solution (plain ngspice decks of one unit at tt; with
+selft=0 the unit converged directly at 65 C). The unit deck solved 35 separate
+operating points, so every run at every corner went through 13 gmin steppings.
+With R3 planted ten times too large the unit currents moved by about 1e-5, and
+at 105 C gmin and source stepping failed as well, so a transient operating
+point followed.
+
+Each model deck now sweeps temperature with `dc temp` in three parts from 27 C
+outward (27 C alone, 25 down to -40 C, 30 up to 125 C). Only the first point
+of a part starts from zero, and every such point lies between 25 and 30 C. A
+unit's current, which differs at each temperature, comes from a B-source that
+follows temper through a piecewise-linear table of the core deck's currents.
+The current that each unit ran at is read back and must lie within 1e-9 of its
+table. Self-heating stays at the kit's default, and the unit deck needs no gmin
+stepping at tt, slow_cold or fast_hot, with or without the fault. With the fault
+planted, model_tc gave 168.48, 322.25 and 79.82 ppm/C at tt, slow_cold and
+fast_hot (`signoff sim signoff/lunagap.toml model --corner
+tt,slow_cold,fast_hot -j 2` in a faulted copy).
+
+The swept terms were compared with the same decks solved as one operating
+point a temperature and written at full precision, at tt, slow_cold and
+fast_hot. The model's Vref differed by at most 0.054 uV, no term by more than
+1.7e-7 of its value and model_tc by at most 0.0001 ppm/C, so the sweep returned
+no second solution of the kind met in design failure 3. The earlier decks
+echoed six significant digits, and against them model_tc moved by 0.0007,
+0.0022 and 0.035 ppm/C at tt, slow_cold and fast_hot.

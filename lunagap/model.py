@@ -551,7 +551,10 @@ def transistor_tc(corner, core, folder):
     if len(codes) != 1:
         raise ModelError(f"{folder / 'tc.log'}: {len(codes)} trimmed codes printed, expected one")
     temps, volts = boxtc.read_sweep(folder / "tc_sweep.txt")
-    return int(codes[0]), temps, volts
+
+    # the tc deck may write its sweep parts in any order
+    order = np.argsort(temps, kind="stable")
+    return int(codes[0]), temps[order], volts[order]
 
 
 # ------------------------------------------------------------------------------
@@ -570,7 +573,7 @@ def bench():
     save_terms(folder / "terms.json", terms)
     circuit_code, temps, volts = transistor_tc(corner, core, folder)
     tc_circuit = boxtc.box_tc_ppm(temps, volts)
-    if not np.allclose(temps, terms.temp_c):
+    if temps.shape != terms.temp_c.shape or not np.allclose(temps, terms.temp_c):
         raise ModelError("the tc deck and the model sweep other temperatures")
 
     ideal = thermal_voltage(terms.temp_c) * np.log(terms.q2_units)

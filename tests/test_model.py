@@ -226,3 +226,23 @@ def test_missing_target_fails(tmp_path):
 
 def test_target_of_the_project():
     assert 0.9 < model.datasheet_target() < 1.2
+
+
+def test_tc_sweep_read_in_temperature_order(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    corner = model.Corner(header, netlist, tmp_path, "tt")
+    parts = model.sweep_temperatures()
+
+    def run_deck(folder, name, text, outputs):
+        rows = "\n".join(f"{temp:.8e} {1.0 + 1e-4 * temp:.8e}" for temp in parts)
+        (folder / "tc_sweep.txt").write_text(f" temp-sweep v(vref)\n{rows}\n")
+        return "code = 64\n"
+
+    monkeypatch.setattr(model, "run_deck", run_deck)
+    code, temps, volts = model.transistor_tc(corner, None, tmp_path)
+    assert code == 64
+    assert np.allclose(temps, model.TEMPS_C)
+    assert np.allclose(volts, 1.0 + 1e-4 * TEMPS)
