@@ -24,8 +24,9 @@ rc4    c4s   code4 1k
 rc5    c5s   code5 1k
 rc6    c6s   code6 1k
 
-* curvature code pins at r3_code, the specification's mode at its default 5
-.param r3_code = 5
+* curvature code pins at r3_code, the specification's mode at its default
+.param r3_default = 5
+.param r3_code = {r3_default}
 .param r3_bit0 = {vdd * (r3_code - 2 * floor(r3_code / 2))}
 .param r3_bit1 = {vdd * (floor(r3_code / 2) - 2 * floor(r3_code / 4))}
 .param r3_bit2 = {vdd * (floor(r3_code / 4) - 2 * floor(r3_code / 8))}

@@ -66,12 +66,14 @@ PARAMETERS = {
     "model_two_point":          "Model against transistors, TC difference after the two-point trim",
     "noise_10k_r3max":          "Output noise density at 10 kHz, r3code 31",
     "noise_integrated_r3max":   "Output noise, 10 Hz to 100 kHz, r3code 31",
+    "startup_r3max":            "Settling within 1 % of its own final value, r3code 31",
+    "vce_max_r3max":            "Largest VCE of any npn13G2, r3code 31",
 }
 STATIC_ROWS = ("tc", "tc_typical", "tc_stretch", "tc_bow", "vref_trim", "psrr_1k",
                "supply_current", "phase_margin", "model_tc", "model_agreement",
                "tc_two_point", "vref_trim_two_point", "model_two_point")
 SAMPLE_ROWS = ("tc_mismatch", "vref_trim_mismatch")
-STARTUP_ROWS = ("startup", "startup_final", "vce_max")
+STARTUP_ROWS = ("startup", "startup_final", "vce_max", "startup_r3max", "vce_max_r3max")
 NOISE_ROWS = ("noise_10k", "noise_integrated", "noise_integrated_stretch", "noise_10k_r3max",
               "noise_integrated_r3max")
 CONDITION_WORDS = {"temp": "{} C", "vdd": "{} V", "tramp": "{}s ramp"}
