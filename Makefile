@@ -136,12 +136,12 @@ two-point-setting: layout
 	  $(TWO_POINT_RUN)/slow_cold/two_point/terms.json $(TWO_POINT_RUN)/fast_hot/two_point/terms.json \
 	  --record tables/two_point_setting.txt
 
-# The two-point trim of ten mismatch samples at tt on the extracted core, about
-# 12 CPU minutes a sample, so outside CI.
+# The record of the two-point trim's ten mismatch samples at tt, the row
+# tc_two_point_mismatch of the sign-off run (extracted core).
 two-point-samples: layout
 	@mkdir -p build
-	@{ echo "# written by make two-point-samples, $$(date -u +%F): signoff sim bench/corners.toml two_point --corner tt --samples 10 (extracted core, other blocks schematic)"; \
-	   signoff sim bench/corners.toml two_point --corner tt --samples 10 -j $(JOBS) --out build/two_point_samples; \
+	@{ echo "# written by make two-point-samples, $$(date -u +%F): signoff sim $(CONFIG) two_point --corner tt --samples 10 (extracted core, other blocks schematic)"; \
+	   signoff sim $(CONFIG) two_point --corner tt --samples 10 -j $(JOBS) --out build/two_point_samples; \
 	 } > tables/two_point_samples.txt; status=$$?; cat tables/two_point_samples.txt; exit $$status
 
 # ------------------------------------------------------------------------------

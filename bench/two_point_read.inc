@@ -3,8 +3,11 @@
 * ------------------------------------------------------------------------------
 * Needs pins.inc and trim_search.inc before it: the 27 C code is trimmed at the
 * default r3 code and applied. Echoes one line a reading, as a tester logs
-* them: the step to the next code, then vref at every r3 code, at 27 C and at
-* the second temperature t2.
+* them: vref at the r3 codes of the rule (READ_CODES of lunagap/two_point.py),
+* and the step to the next code at the default r3 code, at 27 C and at the
+* second temperature t2. The rule takes vref as straight between the r3 codes
+* read, because vref is linear in the r3 code within 8 uV at 27 C and 15 uV at
+* 125 C.
 
 .param t2 = 125
 vt2    t2node 0    dc {t2}
@@ -25,34 +28,7 @@ echo "reading code27 $best"
 
 foreach insertion 27 $t2
   option temp = $insertion
-  set r3 = $r3_code
-  let k = 0
-  foreach pin vr0 vr1 vr2 vr3 vr4
-    let level = $supply * (floor($r3 / 2^k) - 2 * floor($r3 / 2^(k + 1)))
-    alter $pin dc = $&level
-    let k = k + 1
-  end
-  set main = $next
-  let k = 0
-  foreach pin vc0 vc1 vc2 vc3 vc4 vc5 vc6
-    let level = $supply * (floor($main / 2^k) - 2 * floor($main / 2^(k + 1)))
-    alter $pin dc = $&level
-    let k = k + 1
-  end
-  op
-  let upper = v(vref)
-  set upper = "$&upper"
-  set main = $best
-  let k = 0
-  foreach pin vc0 vc1 vc2 vc3 vc4 vc5 vc6
-    let level = $supply * (floor($main / 2^k) - 2 * floor($main / 2^(k + 1)))
-    alter $pin dc = $&level
-    let k = k + 1
-  end
-  op
-  let step = $upper - v(vref)
-  echo "reading step $insertion $&step"
-  foreach r3 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  foreach r3 0 5 31
     let k = 0
     foreach pin vr0 vr1 vr2 vr3 vr4
       let level = $supply * (floor($r3 / 2^k) - 2 * floor($r3 / 2^(k + 1)))
@@ -60,8 +36,30 @@ foreach insertion 27 $t2
       let k = k + 1
     end
     op
-    let level = v(vref)
-    echo "reading vref $insertion $r3 $&level"
+    let reading = v(vref)
+    echo "reading vref $insertion $r3 $&reading"
+
+    * step at the trim's r3 code, from the reading kept in its own plot
+    if $r3 = $r3_code
+      set reading_plot = $curplot
+      set main = $next
+      let k = 0
+      foreach pin vc0 vc1 vc2 vc3 vc4 vc5 vc6
+        let level = $supply * (floor($main / 2^k) - 2 * floor($main / 2^(k + 1)))
+        alter $pin dc = $&level
+        let k = k + 1
+      end
+      op
+      let step = v(vref) - {$reading_plot}.reading
+      echo "reading step $insertion $&step"
+      set main = $best
+      let k = 0
+      foreach pin vc0 vc1 vc2 vc3 vc4 vc5 vc6
+        let level = $supply * (floor($main / 2^k) - 2 * floor($main / 2^(k + 1)))
+        alter $pin dc = $&level
+        let k = k + 1
+      end
+    end
   end
 end
 .endc

@@ -64,13 +64,15 @@ PARAMETERS = {
     "tc_two_point":             "Temperature coefficient after the two-point trim",
     "vref_trim_two_point":      "Vref at 27 C after the two-point trim, distance from the target",
     "model_two_point":          "Model against transistors, TC difference after the two-point trim",
+    "two_point_bin":            "Fail bin of the two-point rule, 0 for a pass",
+    "tc_two_point_mismatch":    "Temperature coefficient after the two-point trim",
     "noise_10k_r3max":          "Output noise density at 10 kHz, r3code 31",
     "noise_integrated_r3max":   "Output noise, 10 Hz to 100 kHz, r3code 31",
 }
 STATIC_ROWS = ("tc", "tc_typical", "tc_stretch", "tc_bow", "vref_trim", "psrr_1k",
                "supply_current", "phase_margin", "model_tc", "model_agreement",
-               "tc_two_point", "vref_trim_two_point", "model_two_point")
-SAMPLE_ROWS = ("tc_mismatch", "vref_trim_mismatch")
+               "tc_two_point", "vref_trim_two_point", "model_two_point", "two_point_bin")
+SAMPLE_ROWS = ("tc_mismatch", "vref_trim_mismatch", "tc_two_point_mismatch")
 STARTUP_ROWS = ("startup", "startup_final", "vce_max")
 NOISE_ROWS = ("noise_10k", "noise_integrated", "noise_integrated_stretch", "noise_10k_r3max",
               "noise_integrated_r3max")
