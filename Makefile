@@ -122,6 +122,8 @@ model: layout
 	$(PYTHON) -m lunagap.model_yield $(MODEL_RUN)/extracted --samples $(SAMPLES) \
 	  --compare $(MODEL_RUN)/schematic --corners-record tables/corners.txt \
 	  --offset-run $(MODEL_RUN)/offset --command "make model"
+	$(PYTHON) -m lunagap.model_yield $(MODEL_RUN)/extracted --samples $(SAMPLES) --two-point \
+	  --command "make model"
 	signoff sim bench/model.toml model_noise --corner $(MODEL_CORNERS) -j 3 --out $(MODEL_RUN)/noise
 	$(PYTHON) -m lunagap.noise_model record $(MODEL_RUN)/noise --out tables/model_noise.txt
 

@@ -5,9 +5,12 @@
 
     python3 -m lunagap.model_yield RUN [--samples 1000] [--seed 1]
                                    [--compare SCHEMATIC_RUN --corners-record tables/corners.txt]
+    python3 -m lunagap.model_yield RUN --two-point [--samples 1000] [--seed 1]
 
 RUN is a `signoff sim ... model` folder; each corner's measured terms are read
-from RUN/spec/model/CORNER/model/terms.json.
+from RUN/spec/model/CORNER/model/terms.json. With --two-point the same draws
+are put through the two-point rule and only tables/model_two_point.txt is
+written.
 """
 
 import argparse
@@ -20,13 +23,15 @@ from pathlib import Path
 
 import numpy as np
 
-from lunagap import model
+from lunagap import model, two_point
 from lunagap.model import Draw, ModelError
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 KIT = "ihp-sg13g2"
 WINDOW_MV = 1.5
 RECORD = Path("tables")
+# TC bins of the two-point record, the last open above
+TC_BINS_PPM = (0, 2, 4, 6, 8, 10, 12, 15, 20, 1e9)
 
 
 # ------------------------------------------------------------------------------
@@ -150,6 +155,25 @@ def run_corner(terms, target, samples, seed, area_sigma, mos):
     return np.array(parts, dtype=float)
 
 
+def two_point_part(terms, target, draw):
+    """Fail bin, r3 code, 27 C code, box TC and error at 27 C in mV of one part
+    after the two-point trim; a rejected part has no TC or error, and no codes
+    when no r3 code keeps its retrim in range."""
+    choice, curve, tc = two_point.model_trim(terms, target, draw=draw)
+    if choice.r3_code is None:
+        return choice.fail_bin, math.nan, math.nan, math.nan, math.nan
+    if not choice.passed:
+        return choice.fail_bin, choice.r3_code, choice.code, math.nan, math.nan
+    error_mv = 1e3 * abs(model.at_nominal(terms, curve) - target)
+    return choice.fail_bin, choice.r3_code, choice.code, tc, error_mv
+
+
+def run_two_point(terms, target, samples, seed, area_sigma, mos):
+    sampler = Sampler(terms, area_sigma, mos, np.random.default_rng(seed))
+    parts = [two_point_part(terms, target, sampler.draw()) for _ in range(samples)]
+    return np.array(parts, dtype=float)
+
+
 # ------------------------------------------------------------------------------
 # records
 # ------------------------------------------------------------------------------
@@ -164,6 +188,45 @@ def summary_line(corner, parts):
 
 SUMMARY_HEADER = ("corner     samples  in_window_pct  code_min  code_median  code_max  "
                   "end_code_pct  tc_mean_ppm  tc_p997_ppm  tc_worst_ppm")
+
+
+TWO_POINT_HEADER = ("corner     samples  yield_pct  pass  miss_bin  range_bin  r3_min  r3_median  "
+                    "r3_max  tc_mean_ppm  tc_p997_ppm  tc_worst_ppm  error_max_mv")
+
+
+def two_point_line(corner, parts):
+    """One corner of the two-point record. Yield counts the parts that pass the
+    rule and land within the window at 27 C; the r3 codes are those the rule
+    chose, rejected parts with a code included; TC and error are over the
+    passing parts."""
+    bins, r3_codes, tcs, errors = parts[:, 0], parts[:, 1], parts[:, 3], parts[:, 4]
+    passed = bins == two_point.PASS_BIN
+    good = passed & (errors <= WINDOW_MV)
+    chosen = r3_codes[np.isfinite(r3_codes)]
+    if not passed.any() or not chosen.size:
+        raise ModelError(f"{corner}: the two-point rule rejects every one of {len(parts)} parts")
+    counts = [int(np.sum(bins == bin_)) for bin_ in (two_point.PASS_BIN, two_point.MISS_BIN,
+                                                      two_point.RANGE_BIN)]
+    if sum(counts) != len(parts):
+        raise ModelError(f"{corner}: a part with a fail bin other than "
+                         f"{two_point.PASS_BIN}, {two_point.MISS_BIN} or {two_point.RANGE_BIN}")
+    tcs = tcs[passed]
+    return (f"{corner:<10} {len(parts):>7} {100 * np.mean(good):>10.1f} {counts[0]:>5} "
+            f"{counts[1]:>9} {counts[2]:>10} {int(chosen.min()):>7} {np.median(chosen):>10g} "
+            f"{int(chosen.max()):>7} {np.mean(tcs):>12.2f} {np.percentile(tcs, 99.7):>12.2f} "
+            f"{tcs.max():>13.2f} {np.max(errors[passed]):>13.3f}")
+
+
+def r3_histogram_line(corner, parts):
+    chosen = parts[:, 1][np.isfinite(parts[:, 1])].astype(int)
+    counts = np.bincount(chosen, minlength=model.R3_TAPS)
+    return f"{corner:<10} " + " ".join(f"{count:>4}" for count in counts)
+
+
+def tc_histogram_line(corner, parts):
+    tcs = parts[:, 3][parts[:, 0] == two_point.PASS_BIN]
+    counts, _ = np.histogram(np.minimum(tcs, TC_BINS_PPM[-1] - 1e-9), TC_BINS_PPM)
+    return f"{corner:<10} " + " ".join(f"{count:>6}" for count in counts)
 
 
 def histogram_line(corner, codes):
@@ -241,6 +304,37 @@ def comparison(model_parts, transistor):
     return lines
 
 
+def two_point_record(arguments, corners, head, target, area_sigma, mos):
+    summary, codes, tcs = [], [], []
+    for index, corner in enumerate(corners):
+        terms = model.load_terms(Path(arguments.run) / "spec" / "model" / corner / "model"
+                                 / "terms.json")
+        parts = run_two_point(terms, target, arguments.samples, arguments.seed + index,
+                              area_sigma, mos)
+        summary.append(two_point_line(corner, parts))
+        codes.append(r3_histogram_line(corner, parts))
+        tcs.append(tc_histogram_line(corner, parts))
+        print(summary[-1])
+    edges = TC_BINS_PPM
+    lines = head + [
+        f"# two-point trim at T2 = {two_point.T2_C:g} C, offset {1e3 * two_point.OFFSET_V:.1f} mV, "
+        f"r3 codes read {', '.join(map(str, two_point.READ_CODES))}",
+        f"# yield: passes the rule and trimmed within {WINDOW_MV} mV of the target {target} V; "
+        f"miss_bin: gap more than half a step from the aim; range_bin: no r3 code with the "
+        f"27 C retrim in range",
+        f"# r3 codes: chosen by the rule, rejected parts with a code included; TC and error: "
+        f"passing parts; tc_p997: 99.7th percentile",
+        TWO_POINT_HEADER] + summary + [
+        "",
+        "# parts at each r3 code from 0 to 31",
+        "corner     " + " ".join(f"{code:>4}" for code in range(model.R3_TAPS))] + codes + [
+        "",
+        "# passing parts in bins of box TC (ppm/C), the last open above",
+        "corner     " + " ".join(f"{f'{low:g}-{high:g}' if high < 1e9 else f'>{low:g}':>6}"
+                                 for low, high in zip(edges, edges[1:]))] + tcs
+    (Path(arguments.out) / "model_two_point.txt").write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lunagap.model_yield",
                                      description=__doc__.splitlines()[0])
@@ -255,6 +349,8 @@ def main(argv=None):
     parser.add_argument("--out", default=str(RECORD))
     parser.add_argument("--command", default="python3 -m lunagap.model_yield",
                         help="the command named in the records")
+    parser.add_argument("--two-point", action="store_true",
+                        help="the two-point trim's record alone, tables/model_two_point.txt")
     arguments = parser.parse_args(argv)
 
     try:
@@ -276,6 +372,9 @@ def main(argv=None):
         unknown = [corner for corner in corners if corner not in CORNERS]
         if unknown:
             raise ModelError(f"no corner {', '.join(unknown)}; the corners are {', '.join(CORNERS)}")
+        if arguments.two_point:
+            two_point_record(arguments, corners, head, target, area_sigma, mos)
+            return 0
         for index, corner in enumerate(corners):
             terms = model.load_terms(Path(arguments.run) / "spec" / "model" / corner / "model"
                                      / "terms.json")
@@ -315,7 +414,7 @@ def main(argv=None):
                             f"--schematic at tt)")
             (out / "model_compare.txt").write_text("\n".join(head + lines) + "\n")
             print("\n".join(lines[-6:]))
-    except ModelError as error:
+    except (ModelError, two_point.TwoPointError) as error:
         print(f"model_yield: error: {error}", file=sys.stderr)
         return 1
     return 0
