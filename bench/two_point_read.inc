@@ -6,8 +6,9 @@
 * them: vref at the r3 codes of the rule (READ_CODES of lunagap/two_point.py),
 * and the step to the next code at the default r3 code, at 27 C and at the
 * second temperature t2. The rule takes vref as straight between the r3 codes
-* read, because vref is linear in the r3 code within 8 uV at 27 C and 15 uV at
-* 125 C.
+* read. Against readings at all 32 codes this moved the gap by at most 4.2 uV at
+* tt and 8.4 uV at slow_cold, a hundredth of its change a code, and no choice
+* (signoff sim bench/corners.toml two_point_every_code, extracted core).
 
 .param t2 = 125
 vt2    t2node 0    dc {t2}

@@ -40,8 +40,9 @@ OFFSET_V = -0.6e-3
 T2_CHOICES = (85.0, 105.0, 125.0)
 OFFSET_CHOICES_V = tuple(np.round(np.arange(-2.0, 1.0001, 0.1), 1) * 1e-3)
 
-# r3 codes read at each insertion; the rule takes vref as straight between them.
-# The main code's step is read at the default r3 code, where the 27 C code was
+# r3 codes read at each insertion; the rule takes vref as straight between them
+# (error against every code: python3 -m lunagap.two_point interpolation). The
+# main code's step is read at the default r3 code, where the 27 C code was
 # trimmed, so that code is one of them.
 READ_CODES = (0, R3_DEFAULT, R3_TAPS - 1)
 
