@@ -338,3 +338,17 @@ npn13G2, the model's single-device deck at tt fell back to a transient op,
 which voids the run, so model_tc gave no value at tt where it must fail. The
 same fault still fails tc_typical. The item stands in the open list until the
 model's single-device deck reaches its operating point with self-heating on.
+
+30. Parts at the ends of the two-point rule
+-------------------------------------------
+
+The two-point rule chose the r3 code whose gap lay nearest the aim and only
+then moved the 27 C code, so a part whose retrim left codes 0 to 127 voided
+its run, and a part that needed an r3 code below 0 or above 31 took the end
+code silently with its gap a step or more from the aim (review of the curvature
+trim as landed, findings D2 and E5). The rule
+now chooses only among the r3 codes whose rounded retrim stays within the
+string, and rejects a part whose chosen gap lies more than half a step from the
+aim (fail bin 1) or that has no such code (fail bin 2). The bench prints the bin
+as fail_bin, which the row two_point_bin holds at 0, and a rejected part prints
+no TC. tests/test_two_point.py holds a part of each kind.
