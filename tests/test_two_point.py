@@ -408,3 +408,31 @@ def test_setting_that_rejects_a_corner_scores_infinite():
     corners = {"short": ideal_terms(r3=5 * R3), "shorter": ideal_terms()}
     with pytest.raises(TwoPointError, match="rejects a corner at every setting"):
         two_point.setting(corners, TARGET, t2_choices=(125.0,), offset_choices=(-1e-3, 0.0))
+
+
+# ------------------------------------------------------------------------------
+# printed figures
+# ------------------------------------------------------------------------------
+
+def figures(text):
+    return dict(re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE))
+
+
+def test_passing_part_prints_a_pass_bin(capsys):
+    two_point.print_choice(two_point.choose(linear_readings(), TARGET, -0.5e-3), "", "transistors")
+    printed = capsys.readouterr().out
+    assert figures(printed) == {"r3_code": "9", "code": "64", "gap_mv": figures(printed)["gap_mv"],
+                                "miss_steps": figures(printed)["miss_steps"], "fail_bin": "0"}
+    assert "reject" not in printed
+
+
+def test_rejected_parts_print_their_bin(capsys):
+    two_point.print_choice(two_point.choose(bowed_readings(base_t2=1.0290), TARGET, -0.6e-3),
+                           "model_", "model")
+    two_point.print_choice(two_point.choose(bowed_readings(code27=126, base27=1.0000), TARGET,
+                                            -0.6e-3), "", "transistors")
+    printed = capsys.readouterr().out
+    assert figures(printed)["model_fail_bin"] == "1" and figures(printed)["fail_bin"] == "2"
+    assert "model_r3_code" in figures(printed) and "r3_code" not in figures(printed)
+    assert "bin of the model: reject: gap misses the aim by" in printed
+    assert "bin of the transistors: reject: no r3 code keeps the 27 C retrim" in printed
