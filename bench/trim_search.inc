@@ -43,6 +43,9 @@ let bad = 0
 if fixed > 127
   let bad = 1
 end
+if fixed < -1
+  let bad = 1
+end
 if abs(fixed_read - fixed) > 1e-6
   let bad = 1
 end
