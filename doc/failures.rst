@@ -380,9 +380,40 @@ The two-point rule chose the r3 code whose gap lay nearest the aim and only
 then moved the 27 C code, so a part whose retrim left codes 0 to 127 voided
 its run, and a part that needed an r3 code below 0 or above 31 took the end
 code silently with its gap a step or more from the aim (review of the curvature
-trim as landed, findings D2 and E5). The rule
-now chooses only among the r3 codes whose rounded retrim stays within the
+trim as landed, findings D2 and E5). The rule now chooses only among the r3 codes whose rounded retrim stays within the
 string, and rejects a part whose chosen gap lies more than half a step from the
 aim (fail bin 1) or that has no such code (fail bin 2). The bench prints the bin
 as fail_bin, which the row two_point_bin holds at 0, and a rejected part prints
 no TC. tests/test_two_point.py holds a part of each kind.
+
+32. Q3 ringing at the larger r3 codes
+-------------------------------------
+
+At r3code 31 the start-up deck gave a VCE of 1.617 V on Q3 at slow_cold,
+-40 C with the 10 us ramp, over the 1.2 V row (1.122 V at r3code 5). X did not
+follow a lasting surge of base current. It rang between 0.17 V and 1.54 V with
+a period near 0.7 us from the start-up's release until about 12 us, because Q3
+feeds its own base through R3 and the base capacitance, and with 620 kohm that
+loop is lightly damped. An sg13_hv NMOS from X to the base, held closed by the
+start-up's sense node, still left 1.597 V, since the ringing went on after the
+sense node had fallen (plain ngspice runs of the deck at a fixed trim code). A
+37u x 37u cap_cmim from X to the base in the R3 selector now damps the ringing
+at every code. The start-up bench then gave 0.982 V at r3code 31 and 0.945 V at
+r3code 5, both at slow_cold, -40 C with the 10 us ramp. The capacitor carries
+no DC current.
+
+33. Long steps after the start lost the settling time
+-----------------------------------------------------
+
+When the start-up bench let the step grow to a fiftieth of the run once the
+core had started (nostepsizelimit on the resumed transient, 24 us), vref ran up
+to 1.4 mV ahead of the run at 0.25 us while the filter charged, and the settling
+time moved by 6 us (tt, -40 C, 10 us ramp, plain ngspice runs). The truncation
+test of ngspice is relative to the whole charge on each filter capacitor, so it
+never shortened the step, and trtol = 1 changed nothing. A pacer source whose
+PWL corners every 10 us are breakpoints now holds the step under about 5 us
+after the start. vref then stays within 0.18 mV of the run at 0.25 us over the
+whole settling and within 0.02 mV where it crosses the 1 % band. The first
+pause, on the trim tap and the top of the string, came only after 180 us,
+because the filter's charging current loads the string, so Q1's collector and
+X now mark the start.
