@@ -99,7 +99,7 @@ contributors:
 crossings:
 	@mkdir -p build
 	@{ echo "# written by make crossings, $$(date -u +%F): signoff sim bench/crossings.toml $(SHORTEST) --corner $(CROSS) --samples 0 (extracted core, other blocks schematic)"; \
-	   echo "# rows named at tt alone (tc_typical, tc_stretch, tc_bow, noise_integrated, supply_current) print as missed at these corners by design"; \
+	   echo "# rows named at tt alone (tc_typical, tc_stretch, tc_bow, noise_integrated, noise_integrated_stretch, noise_integrated_r3max, supply_current) print as missed at these corners by design"; \
 	   signoff sim bench/crossings.toml $(SHORTEST) --corner $(CROSS) --samples 0 -j $(JOBS) --out build/crossings; \
 	 } > tables/crossings.txt; status=$$?; cat tables/crossings.txt; exit $$status
 

@@ -1107,3 +1107,100 @@ operating points, each of which ngspice starts again with gmin stepping.
 Reading four codes a dc sweep and the KLU solver were tried and dropped
 (design failures 26). Ten mismatch samples would add about 120 CPU minutes to
 CI, so that row runs in `make two-point-samples`.
+
+9. Sign-off cost and Q3's VCE at every curvature code
+-----------------------------------------------------
+
+The review of the curvature trim as landed (findings D1 to D6) and of the
+work order and sign-off budget (E1 to E5) is answered below. The runs named
+are `signoff sim signoff/lunagap.toml BENCH` runs of 2026-12-26 on the
+extracted core, and the clean-clone run of `make test` of section 9.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - #
+     - Finding
+     - Fix
+     - Covered by
+   * - D1
+     - Q3's VCE in start-up passed 1.2 V at every r3 code above about 5.
+     - X did not follow a lasting surge but rang, because Q3 feeds its own
+       base through R3 and the base capacitance, a loop that 620 kohm leaves
+       lightly damped. A 37u x 37u cap_cmim (about 2 pF) from X to the base
+       of Q3 in lunagap_r3sel damps it at every code. It carries no DC
+       current, so neither the bow nor the two-point rows see it. A switch
+       across R3 held by the start-up was tried first and left 1.597 V,
+       because the ringing outlasts the start-up (design failures 32).
+     - vce_max_r3max and startup_r3max at every corner, both temperature
+       ends and both ramps (section 9.1); make crossings.
+   * - D2
+     - The two-point rule took an end r3 code silently and stopped on an
+       out-of-range retrim.
+     - choose() considers only the r3 codes whose rounded 27 C retrim stays
+       within 0 to 127, and rejects a part whose chosen gap lies more than
+       half a step from the aim (fail bin 1) or that has no such code (fail
+       bin 2). The bench prints the bin, which the row two_point_bin holds at
+       0, and the model's two-point record counts both bins.
+     - tests/test_two_point.py (parts below r3 code 0 and above 31, a best
+       code excluded by its retrim, garbled and missing readings);
+       tables/model_two_point.txt, no rejected part in 1,000 draws a corner.
+   * - D3
+     - tables/crossings.txt was of the 6-bit string and the earlier
+       amplifier.
+     - make crossings rerun on this circuit, with the rows at r3code 31.
+     - tables/crossings.txt of 2026-12-26 (section 9.1).
+   * - D4
+     - The whole sign-off cost about 375 CPU minutes.
+     - The trim search reads the code from the taps of one solution and
+       confirms it at the pin; the tc deck sweeps temperature in two parts;
+       the trim bench reads all 128 codes from one solution; the two-point
+       readings take 8 solutions with vref straight between r3 codes 0, 5
+       and 31; the model's decks are temperature sweeps; the start-up
+       transient lets its step grow once the core has started.
+     - CPU seconds of each bench before and after (section 9.3); the
+       clean-clone run of make test.
+   * - D5
+     - make typ ran 24 minutes from a fresh clone.
+     - The speed-ups of D4.
+     - The fresh-clone run of section 9.3.
+   * - D6
+     - The README's meter figure was wrong.
+     - A 20 Gohm meter loads vref by 0.098 mV at 1.89 Mohm, a 10 Gohm meter
+       by 0.195 mV, as the README now states.
+     - README section 3.
+   * - E1
+     - The start-up bench judged every r3 code's final value against the
+       datasheet target.
+     - At the default code the regulated value must still lie within 1 % of
+       the target (startup_final). At any other code the settling is judged
+       against the run's own operating point, which is valid when the loop
+       regulates (c1 and c2 within 10 mV) and vref lies within 10 % of the
+       target. No final-error row stands at r3code 31.
+     - startup_r3max at every corner.
+   * - E2
+     - The start-up budget counted 36 runs where the rows make 48, and a run
+       could not go below 45 to 70 CPU s.
+     - The rows at r3code 31 share one set of 12 runs at the corner's supply.
+       The trim search takes two solutions, and the transient holds its step
+       at 0.5 us or less until Q1's collector and X have stayed within 1 %
+       of the regulated state for 10 us, then lets it grow under the corners
+       of a pacer source every 10 us (design failures 33).
+     - 52 CPU s a run at tt (section 9.3).
+   * - E3
+     - The budget's lines did not add up with the real run counts.
+     - The cost is stated as measured runs times CPU seconds (section 9.3).
+     - The clean-clone run of make test.
+   * - E4
+     - With fewer two-point readings no run of CI sets every r3 code.
+     - make test runs the block benches of the R3 selector (every r3 code,
+       at the corner temperature and at 125 C) and of the trim selector
+       (every trim code) at tt, slow_cold and fast_hot.
+     - make blocks-bench in make test.
+   * - E5
+     - A reject bin only at r3 codes 0 and 31 lets an excluded best code
+       through.
+     - Any part whose chosen code misses the aim by more than half a step is
+       rejected (fail bin 1).
+     - tests/test_two_point.py.

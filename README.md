@@ -50,10 +50,10 @@ The pins are listed in the following table.
 ## 2. Results
 
 The following table holds the figures of the spec group of `signoff run signoff/lunagap.toml`
-in a clean-clone run of `make test` (.ci/run, empty HOME) made on 2026-12-25 at commit adfed16,
-where every one of its 22 rows passed, with r3code at its default of 5 for the locked rows. Its
+in a clean-clone run of `make test` (.ci/run, empty HOME) made on 2026-12-26 at commit 000b640,
+where every one of its 26 rows passed, with r3code at its default of 5 for the locked rows. Its
 decks ran the extracted core (lunagap_core, drawn by layout/lunagap_core.py) with the amplifier,
-start-up, both selectors and the filter as schematics. The worst value over the corners, the 30
+start-up, both selectors and the filter as schematics. The worst value over the corners, the
 mismatch samples at tt and the rows' temperatures, supplies and ramps is given.
 
 | Row                          | Limit        | Figure                                            |
@@ -69,23 +69,32 @@ mismatch samples at tt and the rows' temperatures, supplies and ramps is given.
 | noise_integrated             | 40 uVrms     | 18.69 at tt (the 20 uVrms stretch row is met)     |
 | psrr_1k                      | 50 dB        | 67.97 at slow_cold                                |
 | supply_current               | 100 uA       | 77.39 at tt                                       |
-| startup                      | 1000 us      | 716.6 at slow_cold, -40 C, 10 us ramp             |
+| startup                      | 1000 us      | 717.0 at slow_cold, -40 C, 10 us ramp             |
 | startup_final                | 1 %          | 0.200 at fast_hot, 125 C                          |
-| vce_max                      | 1.2 V        | 1.122 at slow_cold, -40 C, 10 us ramp             |
+| vce_max                      | 1.2 V        | 0.945 at slow_cold, -40 C, 10 us ramp             |
 | phase_margin                 | 45 deg       | 62.67 at fast_hot, -40 C, 3.6 V                   |
-| model_agreement              | 5 ppm/C      | 0.086 at slow_cold                                |
+| model_agreement              | 5 ppm/C      | 0.088 at slow_cold                                |
 | model_tc (own)               | 40 ppm/C     | 15.32 at slow_cold                                |
 | tc_two_point (own)           | 10 ppm/C     | 5.59 at fast_hot, 5.55 tt, 5.08 slow_cold         |
+| tc_two_point_mismatch (own)  | 12 ppm/C     | 5.90, worst of 10 samples at tt                   |
+| two_point_bin (own)          | 0            | 0 at every corner and sample                      |
 | vref_trim_two_point (own)    | 1.5 mV       | 0.916 at slow_cold                                |
-| model_two_point (own)        | 5 ppm/C      | 1.50 at fast_hot                                  |
-| noise_10k_r3max (own)        | 100 nV/rtHz  | 70.05 at fast_hot, r3code 31                      |
+| model_two_point (own)        | 5 ppm/C      | 1.51 at fast_hot                                  |
+| noise_10k_r3max (own)        | 100 nV/rtHz  | 70.01 at fast_hot, r3code 31                      |
 | noise_integrated_r3max (own) | 40 uVrms     | 26.64 at tt, r3code 31                            |
+| vce_max_r3max (own)          | 1.2 V        | 0.990 at fast_hot, -40 C, 10 us ramp, r3code 31   |
+| startup_r3max (own)          | 1000 us      | 716.1 at slow_cold, -40 C, 10 us ramp, r3code 31  |
+
+The four planted faults of the configuration were caught in the same run (R3 ten times too large
+by tc_typical and by model_tc, the Miller capacitor at a tenth by phase_margin, the two-point
+offset's sign slipped by tc_two_point), and `signoff run signoff/lunagap_core.toml` ended SIGNOFF
+PASS (DRC, LVS, extraction, tc_core and the layout fault).
 
 The amplifier's input offset is 0.179 mV sigma at tt over 30 samples (`signoff sim
 bench/corners.toml offset --schematic --samples 30`), 0.418 mV with the earlier pair. The
 vref pin's DC output resistance is 0.79 to 1.89 Mohm on the extracted core (`signoff sim
 bench/corners.toml leakage --corner tt,slow_cold,fast_hot`, run by make datasheet-check in the
-clean clone at adfed16), so vref takes no DC load and must be read through a buffer.
+clean clone at 000b640), so vref takes no DC load and must be read through a buffer.
 
 ## 3. Two-point trim
 
@@ -93,29 +102,40 @@ The one-point trim leaves the curvature that the HBT corners and the part's mism
 ppm/C at slow_cold (`signoff sim signoff/lunagap.toml tc --corner slow_cold`, extracted core).
 The two-point trim takes two insertions, as a production test does:
 
-1. At 27 C, with r3code at 5, trim the 27 C code as usual. Read vref at that code and at the
-   code above it, then at every r3 code from 0 to 31.
-2. At 125 C, read vref at the 27 C code and the code above it with r3code at 5, then at every r3
-   code again.
-3. Apply the rule of lunagap/two_point.py to the 66 readings. For each r3 code it takes the 27 C
-   retrim unrounded and predicts V(125 C) - V(27 C) after it; it picks the r3 code whose
-   prediction lands nearest -0.6 mV, then moves the 27 C code by the rounded number of steps.
+1. At 27 C, with r3code at 5, trim the 27 C code as usual. Read vref at that code with r3code at
+   0, 5 and 31, and at the code above it with r3code at 5.
+2. At 125 C, take the same four readings again.
+3. Apply the rule of lunagap/two_point.py to the eight readings. It takes vref as straight
+   between the r3 codes read, and for each r3 code it takes the 27 C retrim unrounded and
+   predicts V(125 C) - V(27 C) after it. Among the r3 codes whose rounded retrim stays within
+   codes 0 to 127, it picks the one whose prediction lands nearest -0.6 mV, then moves the 27 C
+   code by the rounded number of steps.
+4. Reject the part when the chosen prediction lies more than half a step of the r3 code from
+   -0.6 mV (fail bin 1) or when no r3 code keeps the retrim in range (fail bin 2).
+
+Against readings at all 32 r3 codes, the straight line moved the predicted gap by at most 4.2
+uV at tt and 8.4 uV at slow_cold, about a hundredth of one r3 step, and changed no choice
+(`signoff sim bench/corners.toml two_point_every_code --corner tt,slow_cold`, extracted core).
 
 The model chose 125 C and -0.6 mV (`make two-point-setting`, tables/two_point_setting.txt).
 vref must be read through a buffer or a meter of 20 Gohm or more, because the pin's DC output
-resistance is up to 1.89 Mohm: a 20 Gohm meter then loads vref by 0.098 mV, and a 10 Gohm meter by 0.195 mV. The two-point bench runs this procedure on the circuit, and the
-model runs it on its own Vref(T). The following table holds the figures of the two-point bench
-in the clean-clone sign-off run of section 2 (offset -0.6 mV, extracted core).
+resistance is up to 1.89 Mohm: a 20 Gohm meter then loads vref by 0.098 mV, and a 10 Gohm meter
+by 0.195 mV. The two-point bench runs this procedure on the circuit, and the model runs it on its
+own Vref(T). The following table holds the figures of the two-point bench in the clean-clone
+sign-off run of section 2 (offset -0.6 mV, extracted core).
 
 | Corner    | r3 code | 27 C code | TC (ppm/C) | Model TC (ppm/C) | Vref at 27 C (mV off) |
 |-----------|---------|-----------|------------|------------------|-----------------------|
 | tt        | 6       | 64        | 5.55       | 5.53             | 0.467                 |
-| slow_cold | 3       | 61        | 5.08       | 5.07             | 0.916                 |
-| fast_hot  | 10      | 66        | 5.59       | 4.09             | 0.658                 |
+| slow_cold | 3       | 61        | 5.08       | 5.05             | 0.916                 |
+| fast_hot  | 10      | 66        | 5.59       | 4.08             | 0.658                 |
 
-At fast_hot the readings put the -0.6 mV aim between r3 codes 10 and 11, and the transistors
-and the model fell on either side of it. Ten mismatch samples at tt on the extracted core (`make two-point-samples`,
-tables/two_point_samples.txt) trimmed to r3 codes 4 to 8 with TC of 4.07 to 5.90 ppm/C.
+At fast_hot the readings put the -0.6 mV aim nearly midway between r3 codes 10 and 11 (0.4985
+of a step from code 10), and the transistors and the model fell on either side of it. A code
+whose neighbour toward the aim is in range is never rejected, because the nearer of two codes
+lies within half of their step. The ten
+mismatch samples at tt of the same run (row tc_two_point_mismatch) trimmed to r3 codes 4 to 8
+with TC of 4.07 to 5.90 ppm/C and a Vref error of 0.758 mV at most, every one in bin 0.
 
 ## 4. Use
 
@@ -127,12 +147,16 @@ Set up a fresh machine and run the whole reference at typical (the layout is dra
 
     python3 -m pip install pytest numpy matplotlib klayout && make typ
 
+From a fresh clone at 000b640 with an empty HOME on 8 cores this line took 4 min 15 s of wall
+time and 13.6 CPU minutes (255 s wall, 806 s user and 12 s system under /usr/bin/time, on
+2026-12-26), the layout and the extraction included.
+
 Run the tests, the open list and the whole sign-off:
 
     make test
 
 Plots need matplotlib (`python3 -m lunagap.plots`). `make tables` writes the device tables of tables/ (gm/ID, Ic-VBE and beta(T)) and the R3 sizing
-record tables/r3_sizing.txt. `make blocks` types out the regular netlists, `make blocks-bench` runs the block benches of bench/blocks/ (the R3 tap selector by default, BLOCK_BENCHES=r3sel) at tt, slow_cold and fast_hot into build/blocks/, `make layout` draws the core into
+record tables/r3_sizing.txt. `make blocks` types out the regular netlists, `make blocks-bench` runs the block benches of bench/blocks/ (the R3 selector at every r3 code and the trim selector at every code by default, BLOCK_BENCHES="r3sel trim"; make test runs them) at tt, slow_cold and fast_hot into build/blocks/, `make layout` draws the core into
 build/layout/lunagap_core.gds (doc/layout.png with `make layout-png`), and
 `python3 -m lunagap.noise_contrib` lists the noise of each block after `make typ`.
 
@@ -145,10 +169,10 @@ that wrote them in their first line:
 | make contributors   | tables/contributors_BLOCK.txt   | the same at tt with the mismatch of one block switched off      |
 | make crossings      | tables/crossings.txt            | each block's shortest bench at the crossing corners             |
 | make rules          | printed                         | own measurement of LU.b and the wide-metal spacing on the core  |
-| make model          | tables/model_*.txt              | model against the tc deck, 1,000-sample trim yield, noise spectrum against .noise |
+| make model          | tables/model_*.txt              | model against the tc deck, 1,000-sample yield of both trims, noise spectrum against .noise |
 | make datasheet      | doc/datasheet.rst, doc/*.png    | the datasheet and its plots from a fresh sign-off run           |
 | make two-point-setting | tables/two_point_setting.txt | T2 and offset of the two-point rule, chosen by the model        |
-| make two-point-samples | tables/two_point_samples.txt | two-point trim of ten mismatch samples at tt (extracted core)   |
+| make two-point-samples | tables/two_point_samples.txt | two-point trim of the ten mismatch samples of tc_two_point_mismatch (extracted core) |
 
 `make corners TRIM=N` applies code N in place of the trim search, and a code outside 0 to 127 is
 refused. The corners, contributors and model records in tables/ were written for the 6-bit string
