@@ -1106,7 +1106,9 @@ Each two-point run takes about 12 CPU minutes on the extracted core: 113
 operating points, each of which ngspice starts again with gmin stepping.
 Reading four codes a dc sweep and the KLU solver were tried and dropped
 (design failures 26). Ten mismatch samples would add about 120 CPU minutes to
-CI, so that row runs in `make two-point-samples`.
+CI, so that row runs in `make two-point-samples`. Section 9 cuts the readings
+to eight, brings the run to about 2 CPU minutes and moves the ten samples into
+make test, and section 9.1 takes up the VCE margin of Q3 at every r3 code.
 
 9. Sign-off cost and Q3's VCE at every curvature code
 -----------------------------------------------------
@@ -1187,7 +1189,7 @@ extracted core, and the clean-clone run of `make test` of section 9.3.
        at 0.5 us or less until Q1's collector and X have stayed within 1 %
        of the regulated state for 10 us, then lets it grow under the corners
        of a pacer source every 10 us (design failures 33).
-     - 52 CPU s a run at tt (section 9.3).
+     - 53.7 CPU s a run at tt (section 9.3).
    * - E3
      - The budget's lines did not add up with the real run counts.
      - The cost is stated as measured runs times CPU seconds (section 9.3).
@@ -1204,3 +1206,229 @@ extracted core, and the clean-clone run of `make test` of section 9.3.
      - Any part whose chosen code misses the aim by more than half a step is
        rejected (fail bin 1).
      - tests/test_two_point.py.
+
+9.1 Q3's VCE at every r3 code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The following table holds the largest VCE of Q3 in the start-up deck with the
+10 us ramp, which gave the larger value at every code and corner, on the
+extracted core. Each figure is the larger of the runs at 3.0 V and at the
+corner's supply. Codes 0 and 11 come from `signoff sim signoff/lunagap.toml
+startup --corner tt,slow_cold,fast_hot --at r3_code=N` of 2026-12-26 at
+000b640, codes 5 and 31 from the rows vce_max and vce_max_r3max of the
+clean-clone run of section 9.3 (code 31 runs at the corner's supply only). The
+specification's limit is 1.2 V. Before the bypass capacitor the same deck gave
+1.617 V at r3 code 31 and 1.417 V at r3 code 11 (slow_cold, -40 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - r3 code
+     - tt, -40 C
+     - tt, 125 C
+     - slow_cold, -40 C
+     - slow_cold, 125 C
+     - fast_hot, -40 C
+     - fast_hot, 125 C
+   * - 0
+     - 0.795
+     - 0.601
+     - 0.800
+     - 0.610
+     - 0.794
+     - 0.595
+   * - 5
+     - 0.932
+     - 0.601
+     - 0.945
+     - 0.612
+     - 0.914
+     - 0.595
+   * - 11
+     - 0.987
+     - 0.641
+     - 0.990
+     - 0.652
+     - 0.979
+     - 0.630
+   * - 31
+     - 0.984
+     - 0.667
+     - 0.982
+     - 0.677
+     - 0.990
+     - 0.663
+
+In steady state the VCE of Q3 rises with the r3 code, by the drop of IB3
+across R3, and is largest at r3 code 31: 0.790 and 0.626 V at tt, 0.801 and
+0.665 V at slow_cold, 0.783 and 0.603 V at fast_hot, at -40 and 125 C (bench
+r3_steady, `signoff sim bench/corners.toml r3_steady --schematic --corner
+tt,slow_cold,fast_hot --at temp=T`, schematic, every one of the 32 codes). The
+bypass capacitor's leakage is at most 0.079 pA in the same runs, against an IB3
+of 6.4 nA or more, so it moves no figure of the bow or the two-point rows.
+
+The start-up settles within 1000 us at every code (startup_r3max: 716.1 us at
+slow_cold, -40 C, 10 us ramp, in the clean-clone run).
+At r3 code 31 the regulated vref lies 0.50 % (tt, -40 C) to 2.08 %
+(slow_cold, 125 C) from the datasheet target, the curvature of a part with
+26 codes more R3 than it needs, which is why no final-error row stands there
+(E1).
+
+9.2 The two-point rule at its ends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two-point readings are now eight: vref at the 27 C code with r3 code 0, 5
+and 31 and at the code above it with r3 code 5, at 27 C and at 125 C. The rule
+takes vref as straight between the r3 codes read, which moved the predicted
+gap by at most 4.2 uV at tt and 8.4 uV at slow_cold against readings at all 32
+codes, about a hundredth of one r3 step, and changed no choice
+(`signoff sim bench/corners.toml two_point_every_code --corner tt,slow_cold`).
+Among the r3 codes whose rounded 27 C retrim stays within 0 to 127 it picks
+the one nearest the aim, and rejects the part in fail bin 1 when that code
+misses by more than half a step, or in fail bin 2 when no code is in range.
+
+In the clean-clone run of section 9.3 every nominal corner and every one of
+the ten mismatch samples at tt fell in bin 0: the nominal corners chose r3
+codes 6, 3 and 10 (tt, slow_cold, fast_hot) with TC of 5.55, 5.08 and 5.59
+ppm/C against the 10 ppm/C of tc_two_point, and the samples chose r3 codes 4
+to 8 and 27 C codes 50 to 79 with TC of 4.07 to 5.90 ppm/C against the 12
+ppm/C of tc_two_point_mismatch. Their largest miss was 0.499 of a step, at
+fast_hot. The model's 1,000-sample record of the two-point trim
+(tables/model_two_point.txt, make model, 2026-12-26) chose r3 codes 1 to 17,
+rejected no part in either bin at any corner, and put the worst TC of a passing
+part at 8.87 ppm/C (slow_cold). tests/test_two_point.py gives the rule parts
+that need a code below 0 or above 31, a best code passed over because its
+retrim leaves 0 to 127, a part with no code in range, a falling gap, and
+missing, repeated, garbled and non-number readings, each of which must end in
+its bin or an error. The planted fault of the two-point trim, the offset's
+sign slipped, was caught by tc_two_point in the same run.
+
+9.3 Sign-off cost
+~~~~~~~~~~~~~~~~~
+
+The following table holds the CPU seconds of one run of each bench at tt,
+before (ac0e3ae) and after (000b640, whose benches fb955b2 keeps), from
+`/usr/bin/time signoff sim signoff/lunagap.toml BENCH --corner tt --samples 0
+-j 1` in a checkout of each commit on 2026-12-26, user plus system time over
+the runs that the command made. Both sets shared the 8 cores with other runs
+(up to 16 at once), so the loop bench, whose deck did not change, reads 22.4 s
+before and 25.9 s after. The runs in make test count the
+rows' corners, conditions, samples and faults, and the CPU minutes in all are
+those runs times the CPU seconds after; the two_point line counts each of the
+ten mismatch samples at the cost of a nominal run. The clean-clone run of
+.ci/run at fb955b2 (empty HOME, 8 cores, 2026-12-26) took 1196 s of wall time
+and 6388 CPU s (106.5 CPU minutes) in all, against 4785 s and 416 CPU minutes
+at ac0e3ae; the tests, block benches, layout, core configuration and the
+datasheet's leakage run take the 11 minutes that the benches leave. The
+README's set-up line, `make typ` with its pip install, took 255 s of wall time
+and 818 CPU s from a fresh clone at 000b640 with an empty HOME (2026-12-26),
+against 24 minutes at ac0e3ae.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - Runs in make test
+     - CPU s a run before
+     - CPU s a run after
+     - CPU min in all after
+     - Budget (architecture 9.5)
+     - What changed
+   * - tc
+     - 34
+     - 328
+     - 24.7
+     - 14.0
+     - 17
+     - temperature as two sweeps from 27 C; trim search of two solutions
+   * - two_point
+     - 16
+     - 943
+     - 113.5
+     - 30.3
+     - 22
+     - eight readings; search as above
+   * - startup
+     - 36
+     - 171
+     - 53.7
+     - 32.2
+     - 30
+     - step held small only until the core has started
+   * - model
+     - 6
+     - 560
+     - 49.6
+     - 5.0
+     - 10
+     - the core deck as temperature sweeps
+   * - loop
+     - 24
+     - 22.4
+     - 25.9
+     - 10.4
+     - 10 for the five
+     - none (the search only)
+   * - trim
+     - 3
+     - 805
+     - 13.0
+     - 0.7
+     -
+     - all 128 taps from one solution, the pin at code 127
+   * - noise
+     - 6
+     - 72.3
+     - 15.4
+     - 1.5
+     -
+     - search as above
+   * - psrr
+     - 3
+     - 79.1
+     - 12.1
+     - 0.6
+     -
+     - search as above
+   * - supply
+     - 1
+     - 47.3
+     - 46.5
+     - 0.8
+     -
+     - none
+
+The whole stays within the 150 CPU minutes, but three lines pass their
+budget: two_point by about 8 minutes (its ten samples were counted at 70 CPU
+s in the budget), startup by about 2 and the group of the five small benches
+by about 4, because the loop's 12 runs and its fault's 12 make 24. Of the 150
+minutes, 43.5 are left for the buffered output against the 30 that the
+budget gives it. No run was made on a 2-core machine.
+
+Each changed bench's figures were compared with the deck before the change in
+the same runs at tt and in runs at slow_cold (before: the same command with
+--corner slow_cold at ac0e3ae; after: the clean-clone run). The tc sweep and
+the bow sweep match at every one of their 35 temperatures within 0.014 uV at
+tt and 0.028 uV at slow_cold, far inside ngspice's vntol of 1 uV, and the tc,
+vref_error and bow figures are unchanged. The largest trim step moved from
+1.9191 to 1.9187 mV at tt and from 1.9201 to 1.9196 mV at slow_cold, each
+within 1 uV, with the range unchanged, because 129 operating points were each
+solved to vntol while the new bench reads every tap of one solution. The
+noise figures are unchanged at r3code 5 (18.691 uVrms at tt, 14.501 at
+slow_cold) and within 0.04 % at r3code 31; psrr_1k is unchanged (73.25 dB at
+tt, 67.975 dB at slow_cold). The two-point codes and TC are unchanged (5.5518
+and 5.0767 ppm/C), and the predicted gap moved by 7.2 uV at tt and 7.9 uV at
+slow_cold, the straight-line reading of section 9.2. The model's one-point TC
+moved by at most 0.002 ppm/C (5.8543 to 5.8536 at tt, 15.318 to 15.316 at
+slow_cold) and its two-point TC by 0.03 ppm/C at slow_cold (5.0746 to 5.0450),
+because its readings are now the rule's eight. The start-up deck changed together
+with the circuit (the bypass capacitor), so it has no like-for-like
+comparison. Its final errors are unchanged in every run at tt and slow_cold,
+its settling times moved by 0.3 to 0.5 us (524.02 to 524.43 us at tt and
+716.57 to 716.96 us at slow_cold, -40 C, 10 us ramp), which both the
+interpolated crossing and the capacitor touch, and Q3's VCE at -40 C with the
+10 us ramp fell from 1.052 to 0.932 V at tt and from 1.122 to 0.945 V at
+slow_cold, the capacitor's work (section 9.1). At 125 C and with the 1 ms ramp
+the VCE moved by 3 mV at most.

@@ -50,7 +50,7 @@ The pins are listed in the following table.
 ## 2. Results
 
 The following table holds the figures of the spec group of `signoff run signoff/lunagap.toml`
-in a clean-clone run of `make test` (.ci/run, empty HOME) made on 2026-12-26 at commit 000b640,
+in a clean-clone run of `make test` (.ci/run, empty HOME) made on 2026-12-26 at commit fb955b2,
 where every one of its 26 rows passed, with r3code at its default of 5 for the locked rows. Its
 decks ran the extracted core (lunagap_core, drawn by layout/lunagap_core.py) with the amplifier,
 start-up, both selectors and the filter as schematics. The worst value over the corners, the
@@ -94,7 +94,7 @@ The amplifier's input offset is 0.179 mV sigma at tt over 30 samples (`signoff s
 bench/corners.toml offset --schematic --samples 30`), 0.418 mV with the earlier pair. The
 vref pin's DC output resistance is 0.79 to 1.89 Mohm on the extracted core (`signoff sim
 bench/corners.toml leakage --corner tt,slow_cold,fast_hot`, run by make datasheet-check in the
-clean clone at 000b640), so vref takes no DC load and must be read through a buffer.
+clean clone at fb955b2), so vref takes no DC load and must be read through a buffer.
 
 ## 3. Two-point trim
 
@@ -154,6 +154,12 @@ time and 13.6 CPU minutes (255 s wall, 806 s user and 12 s system under /usr/bin
 Run the tests, the open list and the whole sign-off:
 
     make test
+
+In a clean clone at fb955b2 with an empty HOME on 8 cores, .ci/run (which calls make test) took
+19 min 56 s of wall time and 106.5 CPU minutes (1196 s wall, 6334 s user and 54 s system under
+/usr/bin/time, on 2026-12-26), within CI's 30 minutes and its 150 CPU minutes, the cap that is set so that a
+2-core machine finishes within 120 minutes (no run on 2 cores was made). The whole `signoff run signoff/lunagap.toml` took 640 s for
+its 26 rows and 230 s for its four faults in that run.
 
 Plots need matplotlib (`python3 -m lunagap.plots`). `make tables` writes the device tables of tables/ (gm/ID, Ic-VBE and beta(T)) and the R3 sizing
 record tables/r3_sizing.txt. `make blocks` types out the regular netlists, `make blocks-bench` runs the block benches of bench/blocks/ (the R3 selector at every r3 code and the trim selector at every code by default, BLOCK_BENCHES="r3sel trim"; make test runs them) at tt, slow_cold and fast_hot into build/blocks/, `make layout` draws the core into
