@@ -699,7 +699,11 @@ def paragraph(text):
 
 
 def run_source(inputs, spec):
-    kind = "model" if spec["figure"].split(".")[0] == "model" else inputs.run.kind
+    # The model bench's figures, and any model figure that another bench
+    # prints beside the transistors' (two_point.model_tc_error_ppm), are the
+    # model's.
+    bench, quantity = spec["figure"].split(".", 1)
+    kind = "model" if bench == "model" or quantity.startswith("model_") else inputs.run.kind
     return f"signoff run, {kind}"
 
 

@@ -552,7 +552,8 @@ def transistor_tc(corner, core, folder):
         raise ModelError(f"{folder / 'tc.log'}: {len(codes)} trimmed codes printed, expected one")
     temps, volts = boxtc.read_sweep(folder / "tc_sweep.txt")
 
-    # the tc deck may write its sweep parts in any order
+    # The tc deck writes its sweep in rising order; sorting it here as well
+    # keeps the comparison with the model's temperatures off the deck's order.
     order = np.argsort(temps, kind="stable")
     return int(codes[0]), temps[order], volts[order]
 

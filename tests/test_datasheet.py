@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -157,3 +158,19 @@ def test_a_row_with_no_place_fails(tmp_path):
     config = datasheet.read_config("signoff/extra.toml", tmp_path)
     with pytest.raises(DatasheetError, match="tc_extra"):
         datasheet.check_placed(config)
+
+
+# ------------------------------------------------------------------------------
+# the source named beside each figure
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("figure, kind", [
+    ("tc.tc_ppm", "extracted core"),
+    ("model.tc_ppm", "model"),
+    ("model.tc_error_ppm", "model"),
+    ("two_point.model_tc_error_ppm", "model"),
+    ("two_point.tc_ppm", "extracted core"),
+])
+def test_model_figures_are_named_as_the_model(figure, kind):
+    inputs = SimpleNamespace(run=SimpleNamespace(kind="extracted core"))
+    assert datasheet.run_source(inputs, {"figure": figure}) == f"signoff run, {kind}"
