@@ -13,7 +13,7 @@ QUIET   := amp ptat output
 CROSS   := ss_cold_3v6,ss_hot,ff_cold,ff_hot_3v0,ff_passive_wcs,ss_passive_bcs,tt_res_bcs_cap_wcs
 SHORTEST := startup loop psrr tc trim noise
 
-.PHONY: all tables blocks blocks-bench typ layout layout-png rules corners contributors crossings model \
+.PHONY: all tables blocks blocks-bench typ layout layout-png rules corners contributors crossings model startup-codes \
         two-point-setting two-point-samples \
         test unit signoff pending clean
 
@@ -145,6 +145,19 @@ two-point-samples: layout
 	@{ echo "# written by make two-point-samples, $$(date -u +%F): signoff sim $(CONFIG) two_point --corner tt --samples 10 (extracted core, other blocks schematic)"; \
 	   signoff sim $(CONFIG) two_point --corner tt --samples 10 -j $(JOBS) --out build/two_point_samples; \
 	 } > tables/two_point_samples.txt; status=$$?; cat tables/two_point_samples.txt; exit $$status
+
+# Start-up and VCE of Q3 at every mode of the r3code pins: -40 C and the
+# 10 us ramp, which gave the largest VCE at r3 codes 0, 5, 11 and 31 at every
+# corner, at both supply ends (extracted core). Only the default code prints
+# final_error_pct, so startup_final prints as not measured at the other codes.
+R3_CODES := $(shell seq -s, 0 31)
+startup-codes: layout
+	@mkdir -p build
+	@{ echo "# written by make startup-codes, $$(date -u +%F): signoff sim $(CONFIG) startup --corner tt,slow_cold,fast_hot --samples 0 --at r3_code=0..31 --at temp=-40 --at tramp=10u --at vdd=3.0,3.6 (extracted core, other blocks schematic)"; \
+	   echo "# startup_final prints as not measured at the codes other than 5 by design: its row stands at the default code only"; \
+	   signoff sim $(CONFIG) startup --corner tt,slow_cold,fast_hot --samples 0 --at r3_code=$(R3_CODES) \
+	     --at temp=-40 --at tramp=10u --at vdd=3.0,3.6 -j $(JOBS) --out build/startup_codes; \
+	 } > tables/startup_codes.txt; status=$$?; cat tables/startup_codes.txt; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

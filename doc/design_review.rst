@@ -1136,7 +1136,8 @@ extracted core, and the clean-clone run of `make test` of section 9.3.
        across R3 held by the start-up was tried first and left 1.597 V,
        because the ringing outlasts the start-up (design failures 32).
      - vce_max_r3max and startup_r3max at every corner, both temperature
-       ends and both ramps (section 9.1); make crossings.
+       ends and both ramps (section 9.1); make startup-codes, every r3 code;
+       make crossings.
    * - D2
      - The two-point rule took an end r3 code silently and stopped on an
        out-of-range retrim.
@@ -1259,6 +1260,20 @@ specification's limit is 1.2 V. Before the bypass capacitor the same deck gave
      - 0.677
      - 0.990
      - 0.663
+
+Every r3 code was then run at -40 C with the 10 us ramp, the condition of the
+largest VCE at the four codes above, at 3.0 and 3.6 V and the three corners
+(`make startup-codes`, tables/startup_codes.txt, 2026-12-26, extracted core,
+192 runs). The largest VCE of Q3 in start-up is 1.001 V at fast_hot, r3 code
+20, 3.6 V, and it lies between 0.98 and 1.001 V at every code from 10 to 31
+at fast_hot, so the peak lies inside the range and not at code 31, whose
+0.990 V the row vce_max_r3max judges in CI, 11 mV lower. The slowest settling
+is 717.1 us (slow_cold, r3 code 0). Every run's figure is within the
+specification's 1.2 V and 1000 us. The run took 8788 CPU s (1128 s of wall
+time on 8 cores), too long for CI. make startup-codes ends with an error
+status, because startup_final, whose row stands at the default code alone,
+prints as not measured at the other 31 codes; the record's second line says
+so.
 
 In steady state the VCE of Q3 rises with the r3 code, by the drop of IB3
 across R3, and is largest at r3 code 31: 0.790 and 0.626 V at tt, 0.801 and

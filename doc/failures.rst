@@ -417,3 +417,22 @@ whole settling and within 0.02 mV where it crosses the 1 % band. The first
 pause, on the trim tap and the top of the string, came only after 180 us,
 because the filter's charging current loads the string, so Q1's collector and
 X now mark the start.
+
+34. A fixed trim code below -1 ran the search
+---------------------------------------------
+
+The trim search refused a fixed trim code above 127 but took any code below 0
+as the request to search, which only -1 is (read in the deck while it was
+rewritten to read the codes from the sources). A bench given trim_code = -2 by mistake then printed
+the figures of a searched part instead of an error. Codes below -1 are now
+refused with the same message as those above 127.
+
+35. option noopiter gave no speed
+---------------------------------
+
+ngspice's noopiter skips the direct Newton iteration that fails at the start
+of every operating point of the whole reference (design failures, entry 26).
+It was set in both sign-off configurations with the faster trim search. Once
+the search took two solutions a run, it saved nothing on the benches at tt
+and the loop deck ran slower with it (signoff sim runs at tt; their CPU
+figures were not kept), so it was dropped again.

@@ -20,7 +20,10 @@ curvature that the HBT corners and mismatch leave (section 3). The design follow
 exponential curvature compensation of "SiGe BiCMOS Precision Voltage References for Extreme
 Temperature Range Electronics" (Najafizadeh, Zhu, Krithivasan, Cressler et al.), Section III.
 
-The datasheet is doc/datasheet.rst, written by `make datasheet` from a sign-off run.
+The datasheet is doc/datasheet.rst, written on 2026-12-26 by `make datasheet
+RUN=build/datasheet/run` from a copy of the sign-off run of the clean-clone CI run at fb955b2
+(section 2), with its leakage run made again; each table names its run and whether its figures
+come from the extracted core, the schematic or the model.
 
 ## 1. Block diagram
 
@@ -53,7 +56,9 @@ The following table holds the figures of the spec group of `signoff run signoff/
 in a clean-clone run of `make test` (.ci/run, empty HOME) made on 2026-12-26 at commit fb955b2,
 where every one of its 26 rows passed, with r3code at its default of 5 for the locked rows. Its
 decks ran the extracted core (lunagap_core, drawn by layout/lunagap_core.py) with the amplifier,
-start-up, both selectors and the filter as schematics. The worst value over the corners, the
+start-up, both selectors and the filter as schematics. The figures of model_agreement, model_tc
+and model_two_point are the model's: model_tc is its own TC, and the other two are its difference
+from the transistors of the same runs. The worst value over the corners, the
 mismatch samples at tt and the rows' temperatures, supplies and ramps is given.
 
 | Row                          | Limit        | Figure                                            |
@@ -90,8 +95,9 @@ by tc_typical and by model_tc, the Miller capacitor at a tenth by phase_margin, 
 offset's sign slipped by tc_two_point), and `signoff run signoff/lunagap_core.toml` ended SIGNOFF
 PASS (DRC, LVS, extraction, tc_core and the layout fault).
 
-The amplifier's input offset is 0.179 mV sigma at tt over 30 samples (`signoff sim
-bench/corners.toml offset --schematic --samples 30`), 0.418 mV with the earlier pair. The
+The amplifier's input offset is 0.179 mV sigma at tt over 30 samples on the schematic
+(`signoff sim bench/corners.toml offset --schematic --corner tt --samples 30`, run on 2026-12-26
+at fdedc75), against 0.418 mV with the earlier pair (design review, section 6.4). The
 vref pin's DC output resistance is 0.79 to 1.89 Mohm on the extracted core (`signoff sim
 bench/corners.toml leakage --corner tt,slow_cold,fast_hot`, run by make datasheet-check in the
 clean clone at fb955b2), so vref takes no DC load and must be read through a buffer.
@@ -179,6 +185,12 @@ that wrote them in their first line:
 | make datasheet      | doc/datasheet.rst, doc/*.png    | the datasheet and its plots from a fresh sign-off run           |
 | make two-point-setting | tables/two_point_setting.txt | T2 and offset of the two-point rule, chosen by the model        |
 | make two-point-samples | tables/two_point_samples.txt | two-point trim of the ten mismatch samples of tc_two_point_mismatch (extracted core) |
+| make startup-codes  | tables/startup_codes.txt        | start-up and Q3's VCE at every r3 code, -40 C, 10 us ramp, 3.0 and 3.6 V (extracted core) |
+
+`make startup-codes` ends with an error status by design: startup_final, a row of the default
+r3 code alone, prints as not measured at the other codes. Its record puts the largest VCE of Q3
+in start-up at 1.001 V (fast_hot, r3 code 20, -40 C, 3.6 V, 10 us ramp) and the slowest settling
+at 717.1 us, both within the specification's limits.
 
 `make corners TRIM=N` applies code N in place of the trim search, and a code outside 0 to 127 is
 refused. The corners, contributors and model records in tables/ were written for the 6-bit string
