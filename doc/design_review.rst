@@ -1338,7 +1338,9 @@ at ac0e3ae; the tests, block benches, layout, core configuration and the
 datasheet's leakage run take the 11 minutes that the benches leave. The
 README's set-up line, `make typ` with its pip install, took 255 s of wall time
 and 818 CPU s from a fresh clone at 000b640 with an empty HOME (2026-12-26),
-against 24 minutes at ac0e3ae.
+against 24 minutes at ac0e3ae. At 4af6fc3, which adds make startup-codes and
+changes no bench, .ci/run took 1212 s of wall time and 6393 CPU s and make typ
+261 s and 865 CPU s, both from fresh clones with an empty HOME.
 
 .. list-table::
    :header-rows: 1

@@ -53,7 +53,7 @@ The pins are listed in the following table.
 ## 2. Results
 
 The following table holds the figures of the spec group of `signoff run signoff/lunagap.toml`
-in a clean-clone run of `make test` (.ci/run, empty HOME) made on 2026-12-26 at commit fb955b2,
+in a clean-clone run of `make test` (.ci/run, empty HOME) made on 2026-12-26 at commit 4af6fc3,
 where every one of its 26 rows passed, with r3code at its default of 5 for the locked rows. Its
 decks ran the extracted core (lunagap_core, drawn by layout/lunagap_core.py) with the amplifier,
 start-up, both selectors and the filter as schematics. The figures of model_agreement, model_tc
@@ -100,12 +100,12 @@ The amplifier's input offset is 0.179 mV sigma at tt over 30 samples on the sche
 at fdedc75), against 0.418 mV with the earlier pair (design review, section 6.4). The
 vref pin's DC output resistance is 0.79 to 1.89 Mohm on the extracted core (`signoff sim
 bench/corners.toml leakage --corner tt,slow_cold,fast_hot`, run by make datasheet-check in the
-clean clone at fb955b2), so vref takes no DC load and must be read through a buffer.
+clean clone at 4af6fc3), so vref takes no DC load and must be read through a buffer.
 
 ## 3. Two-point trim
 
-The one-point trim leaves the curvature that the HBT corners and the part's mismatch set, 15.41
-ppm/C at slow_cold (`signoff sim signoff/lunagap.toml tc --corner slow_cold`, extracted core).
+The one-point trim leaves the curvature that the HBT corners and the part's mismatch set, 15.40
+ppm/C at slow_cold (row tc of the clean-clone sign-off run of section 2, extracted core).
 The two-point trim takes two insertions, as a production test does:
 
 1. At 27 C, with r3code at 5, trim the 27 C code as usual. Read vref at that code with r3code at
@@ -121,7 +121,8 @@ The two-point trim takes two insertions, as a production test does:
 
 Against readings at all 32 r3 codes, the straight line moved the predicted gap by at most 4.2
 uV at tt and 8.4 uV at slow_cold, about a hundredth of one r3 step, and changed no choice
-(`signoff sim bench/corners.toml two_point_every_code --corner tt,slow_cold`, extracted core).
+(`signoff sim bench/corners.toml two_point_every_code --corner tt,slow_cold`, extracted core,
+run on 2026-12-26 at 000b640).
 
 The model chose 125 C and -0.6 mV (`make two-point-setting`, tables/two_point_setting.txt).
 vref must be read through a buffer or a meter of 20 Gohm or more, because the pin's DC output
@@ -153,19 +154,20 @@ Set up a fresh machine and run the whole reference at typical (the layout is dra
 
     python3 -m pip install pytest numpy matplotlib klayout && make typ
 
-From a fresh clone at 000b640 with an empty HOME on 8 cores this line took 4 min 15 s of wall
-time and 13.6 CPU minutes (255 s wall, 806 s user and 12 s system under /usr/bin/time, on
-2026-12-26), the layout and the extraction included.
+From a fresh clone at 4af6fc3 with an empty HOME and nothing built, on 8 cores, this line took
+4 min 21 s of wall time and 14.4 CPU minutes (/usr/bin/time -v: 260.6 s wall, 854.6 s user and
+10.2 s system, on 2026-12-26), the layout and the extraction included.
 
 Run the tests, the open list and the whole sign-off:
 
     make test
 
-In a clean clone at fb955b2 with an empty HOME on 8 cores, .ci/run (which calls make test) took
-19 min 56 s of wall time and 106.5 CPU minutes (1196 s wall, 6334 s user and 54 s system under
-/usr/bin/time, on 2026-12-26), within CI's 30 minutes and its 150 CPU minutes, the cap that is set so that a
-2-core machine finishes within 120 minutes (no run on 2 cores was made). The whole `signoff run signoff/lunagap.toml` took 640 s for
-its 26 rows and 230 s for its four faults in that run.
+In a clean clone at 4af6fc3 with an empty HOME on 8 cores, `bash .ci/run` (which calls make
+test) took 20 min 12 s of wall time and 106.6 CPU minutes (/usr/bin/time -v: 1212.0 s wall,
+6340.5 s user and 52.9 s system, on 2026-12-26), within CI's 30 minutes and its 150 CPU minutes,
+the cap that is set so that a 2-core machine finishes within 120 minutes (no run on 2 cores was
+made). `signoff run signoff/lunagap.toml` took 651 s for its 26 rows and 210 s for its four
+faults in that run.
 
 Plots need matplotlib (`python3 -m lunagap.plots`). `make tables` writes the device tables of tables/ (gm/ID, Ic-VBE and beta(T)) and the R3 sizing
 record tables/r3_sizing.txt. `make blocks` types out the regular netlists, `make blocks-bench` runs the block benches of bench/blocks/ (the R3 selector at every r3 code and the trim selector at every code by default, BLOCK_BENCHES="r3sel trim"; make test runs them) at tt, slow_cold and fast_hot into build/blocks/, `make layout` draws the core into
