@@ -1113,10 +1113,11 @@ make test, and section 9.1 takes up the VCE margin of Q3 at every r3 code.
 9. Sign-off cost and Q3's VCE at every curvature code
 -----------------------------------------------------
 
-The review of the curvature trim as landed (findings D1 to D6) and of the
-work order and sign-off budget (E1 to E5) is answered below. The runs named
-are `signoff sim signoff/lunagap.toml BENCH` runs of 2026-12-26 on the
-extracted core, and the clean-clone run of `make test` of section 9.3.
+The review of the curvature trim as landed (findings D1 to D6), of the work
+order and sign-off budget (E1 to E5) and of the datasheet (F1) is answered
+below. The runs named are `signoff sim signoff/lunagap.toml BENCH` runs of
+2026-12-26 on the extracted core, and the clean-clone run of `make test` of
+section 9.3.
 
 .. list-table::
    :header-rows: 1
@@ -1207,6 +1208,12 @@ extracted core, and the clean-clone run of `make test` of section 9.3.
      - Any part whose chosen code misses the aim by more than half a step is
        rejected (fail bin 1).
      - tests/test_two_point.py.
+   * - F1
+     - The datasheet did not say when the code pins must be valid, and placed
+       the 6-bit string's records under the 7-bit trim.
+     - Section 6 states the codes final from the ramp's start, and section 5
+       labels both records.
+     - tests/test_datasheet.py.
 
 9.1 Q3's VCE at every r3 code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

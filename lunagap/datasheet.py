@@ -40,6 +40,12 @@ NOISE_COLUMNS = ("corner", "frequency_hz", "model_nv_rthz", "transistor_nv_rthz"
 CORNERS_COLUMNS = ("corner", "sample", "code", "vref_c32_v", "vref_27c_v", "error_mv",
                    "tc_ppm", "step_mv", "status")
 
+# The model yield and corners records are not yet written again for the 7-bit
+# string, so section 5 labels them as the 6-bit string's and refuses a record
+# that holds a code beyond it.
+EARLIER_STRING = "6-bit string"
+EARLIER_TOP_CODE = 63
+
 # parameter names of the datasheet, by row of the configuration
 PARAMETERS = {
     "tc":                       "Temperature coefficient, box method",
@@ -560,6 +566,14 @@ def compare_noise(record):
     return comparison
 
 
+def check_earlier_string(record, column):
+    """Refuse a record with a code beyond the string that section 5 names it by."""
+    top = max(row[column] for row in record.rows)
+    if top > EARLIER_TOP_CODE:
+        raise DatasheetError(f"{record.path}: code {top:g} lies above {EARLIER_TOP_CODE}, so the "
+                             f"record is not of the {EARLIER_STRING} that the datasheet names")
+
+
 def record_kind(record):
     """Whether a record's first line says that it ran on the schematic or the extracted core."""
     if re.search(r"\bschematic\b", record.comment):
@@ -644,7 +658,9 @@ def gather(run_folder, leakage_folder, tables, config=CONFIG, root=ROOT):
         curves=plots.load_curves(run.path, startup_case.folder),
     )
     by_corner(inputs.model_yield)
+    check_earlier_string(inputs.model_yield, "code_max")
     worst_sample_steps(inputs.corners)
+    check_earlier_string(inputs.corners, "code")
     record_kind(inputs.corners)
     compare_noise(inputs.model_noise)
     for corner, (codes, _) in inputs.curves["trim"].items():
@@ -675,8 +691,8 @@ def heading(title, rule="-"):
     return ["", title, rule * len(title), ""]
 
 
-def list_table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
+def list_table(header, rows, widths=None, title=None):
+    lines = [".. list-table::" + f" {title}" * bool(title), "   :header-rows: 1"]
     if widths:
         lines.append("   :widths: " + " ".join(str(width) for width in widths))
     lines.append("")
@@ -787,6 +803,9 @@ vdd ─┬──────────────────┬────�
                                                 cap_cmim ┴  cap_cmim ┴── vss"""
 
 
+CODE_VALID = "at its final level from the start of the supply ramp (section 6)"
+
+
 def pins():
     lines = heading("2. Pins")
     lines += paragraph("The block has the following pins.")
@@ -794,9 +813,10 @@ def pins():
         ["vdd", "supply", "positive supply"],
         ["vss", "ground", "ground and substrate"],
         ["vref", "output", "filtered reference, unbuffered"],
-        ["code[6:0]", "input", "trim code, static CMOS levels on vdd, code 0 gives the lowest Vref"],
-        ["r3code[4:0]", "input", "curvature code, static CMOS levels on vdd, R3 of 20 kohm a code; "
-         "tie to 5 (00101) for the one-point trim"],
+        ["code[6:0]", "input", f"trim code, static CMOS levels on vdd, {CODE_VALID}, code 0 gives "
+         "the lowest Vref"],
+        ["r3code[4:0]", "input", f"curvature code, static CMOS levels on vdd, {CODE_VALID}, R3 of "
+         "20 kohm a code; tie to 5 (00101) for the one-point trim"],
     ], widths=[15, 15, 70])
 
 
@@ -915,21 +935,12 @@ def trim(inputs, out):
                       number(drawn.greatest), limit_text(spec), escape(worst.unit),
                       run_source(inputs, spec)]
     else:
-        record = inputs.corners
-        worst_steps = worst_sample_steps(record)
-        corner = max(worst_steps, key=worst_steps.get)
-        count = sum(1 for row in record.rows if row["sample"] != "nominal")
-        sample_row = [f"{PARAMETERS['trim_step']}, worst of {count} mismatch samples", "",
-                      f"{number(worst_steps[corner])} ({corner})", limit_text(spec), escape(worst.unit),
-                      f"{shown(record.path)}, {record_kind(record)}"]
+        sample_row = earlier_step_row(inputs.corners, spec, worst.unit)
     lines += paragraph(
         f"The step grows with temperature, so it is judged at 27 C at every corner. Typ is the "
         f"{TYPICAL} figure and Worst the largest over the corners or the samples.")
     if drawn is None:
-        lines += paragraph(
-            f"The sign-off run holds no mismatch sample of the step, so the worst sample comes from "
-            f"the record {shown(inputs.corners.path)}, whose first line reads "
-            f"\"{escape(inputs.corners.comment)}\".")
+        lines += earlier_step_text(inputs.corners)
     lines += list_table(["Parameter", "Typ", "Worst", "Limit", "Unit", "Source"], [
         [parameter("trim_step") + ", " + condition_text(nominal[0].condition),
          number(nominal[0].typical), f"{number(worst.value)} ({worst.corner})", limit_text(spec),
@@ -939,11 +950,36 @@ def trim(inputs, out):
     lines += paragraph("Vref against code at 27 C is shown below with the datasheet target.")
     lines += image(out / "trim_codes.png", out, "Vref against trim code")
 
-    record = inputs.model_yield
+    return lines + model_yield_table(inputs.model_yield)
+
+
+def earlier_step_text(record):
+    return paragraph(
+        f"The sign-off run holds no mismatch sample of the step, so the worst sample comes from "
+        f"the record {shown(record.path)}, whose first line reads \"{escape(record.comment)}\". "
+        f"That record was written on the {EARLIER_STRING} (codes 0 to {EARLIER_TOP_CODE}) with the "
+        f"earlier amplifier, and make corners has not yet been run on the 7-bit string "
+        f"(section 8).")
+
+
+def earlier_step_row(record, spec, unit):
+    worst_steps = worst_sample_steps(record)
+    corner = max(worst_steps, key=worst_steps.get)
+    count = sum(1 for row in record.rows if row["sample"] != "nominal")
+    return [f"{PARAMETERS['trim_step']}, worst of {count} mismatch samples of the {EARLIER_STRING}",
+            "", f"{number(worst_steps[corner])} ({corner})", limit_text(spec), escape(unit),
+            f"{shown(record.path)}, {EARLIER_STRING}, {record_kind(record)}"]
+
+
+def model_yield_table(record):
     rows = by_corner(record)
-    lines += paragraph(
-        f"The model's trim yield over its mismatch samples is given below ({shown(record.path)}, "
-        f"model). The first line of the record reads \"{escape(record.comment)}\".")
+    lines = paragraph(
+        f"The model's trim yield over its mismatch samples is given below for the {EARLIER_STRING} "
+        f"(codes 0 to {EARLIER_TOP_CODE}) with the earlier amplifier ({shown(record.path)}, "
+        f"model). "
+        f"Its codes and yield do not describe the 7-bit string above, and the open list holds the "
+        f"record until make model is run on that string (section 8). The first line of the record "
+        f"reads \"{escape(record.comment)}\".")
     table = []
     for corner in CORNERS:
         row = rows[corner]
@@ -954,17 +990,23 @@ def trim(inputs, out):
                      + [f"{row[column]:g}" for column in YIELD_COLUMNS[6:]])
     return lines + list_table(["Corner", "Samples", "In window (%)", "Code min", "Code median",
                                "Code max", "At an end code (%)", "TC mean (ppm/C)",
-                               "TC 99.7 % (ppm/C)", "TC worst (ppm/C)"], table)
+                               "TC 99.7 % (ppm/C)", "TC worst (ppm/C)"], table,
+                              title=f"Model trim yield of the {EARLIER_STRING}")
+
+
+def startup_conditions():
+    return paragraph(
+        "At power-up every node starts at 0 V and the supply ramps up at the conditions given. "
+        "Settling is counted from the end of the ramp until vref stays within 1 % of its regulated "
+        "DC value at the trimmed code, at the same corner and temperature. The figures hold with "
+        "code[6:0] and r3code[4:0] at their final levels from the start of the supply ramp (tied "
+        "off, or driven from vdd), and a code applied later starts the settling through the filter "
+        "again from that moment. The start-up figures are the following.")
 
 
 def startup(inputs, out):
     case = inputs.startup_case
-    lines = heading("6. Start-up")
-    lines += paragraph(
-        "At power-up every node starts at 0 V and the supply ramps up at the conditions given. "
-        "Settling is counted from the end of the ramp until vref stays within 1 % of its regulated "
-        "DC value at the trimmed code, at the same corner and temperature. The start-up figures are "
-        "the following.")
+    lines = heading("6. Start-up") + startup_conditions()
     lines += corner_lines(inputs, STARTUP_ROWS)
     lines += paragraph(
         f"The slowest case, {case.corner} at {condition_text(case.condition)}, is shown below with "

@@ -139,6 +139,18 @@ def test_empty_rejection_curve_fails():
         datasheet.lowest_rejection({"tt": ([], [])})
 
 
+def test_record_with_a_code_above_the_6_bit_string_fails(tmp_path):
+    lines = (CASES / "datasheet_model_yield.txt").read_text().splitlines()
+    lines[-1] = lines[-1].replace(" 63 ", " 64 ")
+    path = tmp_path / "model_yield.txt"
+    path.write_text("\n".join(lines) + "\n")
+    record = datasheet.read_record(path, datasheet.YIELD_COLUMNS)
+    with pytest.raises(DatasheetError, match="code 64 lies above 63"):
+        datasheet.check_earlier_string(record, "code_max")
+    typed = datasheet.read_record(CASES / "datasheet_model_yield.txt", datasheet.YIELD_COLUMNS)
+    datasheet.check_earlier_string(typed, "code_max")
+
+
 # ------------------------------------------------------------------------------
 # every configured row is placed
 # ------------------------------------------------------------------------------
@@ -174,3 +186,40 @@ def test_a_row_with_no_place_fails(tmp_path):
 def test_model_figures_are_named_as_the_model(figure, kind):
     inputs = SimpleNamespace(run=SimpleNamespace(kind="extracted core"))
     assert datasheet.run_source(inputs, {"figure": figure}) == f"signoff run, {kind}"
+
+
+# ------------------------------------------------------------------------------
+# fixed text of the generator against the committed datasheet
+# ------------------------------------------------------------------------------
+
+COMMITTED = datasheet.ROOT / "doc" / "datasheet.rst"
+
+
+def appears(lines, text):
+    return "\n".join(lines).strip() in text
+
+
+def test_code_pins_are_valid_from_the_start_of_the_ramp():
+    pins = datasheet.pins()
+    assert sum(datasheet.CODE_VALID in line for line in pins) == 2
+    assert appears(pins, COMMITTED.read_text())
+    assert appears(datasheet.startup_conditions(), COMMITTED.read_text())
+
+
+def test_records_of_the_6_bit_string_are_labelled():
+    committed = COMMITTED.read_text()
+    tables = datasheet.ROOT / "tables"
+
+    model_yield = datasheet.read_record(tables / "model_yield.txt", datasheet.YIELD_COLUMNS)
+    table = datasheet.model_yield_table(model_yield)
+    assert ".. list-table:: Model trim yield of the 6-bit string" in table
+    assert appears(table, committed)
+
+    corners = datasheet.read_record(tables / "corners.txt", datasheet.CORNERS_COLUMNS,
+                                    until_blank=True)
+    assert appears(datasheet.earlier_step_text(corners), committed)
+    spec = datasheet.spec_row(datasheet.read_config(datasheet.CONFIG), "trim_step")
+    row = datasheet.earlier_step_row(corners, spec, "mV")
+    assert row[0].endswith("mismatch samples of the 6-bit string")
+    assert row[-1] == "tables/corners.txt, 6-bit string, schematic"
+    assert appears(datasheet.list_table(["Parameter"] * len(row), [row])[-len(row) - 1:], committed)

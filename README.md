@@ -47,8 +47,8 @@ The pins are listed in the following table.
 | vdd         | supply    | 3.0 to 3.6 V                                                          |
 | vss         | ground    | substrate and ground                                                  |
 | vref        | output    | filtered reference, 2 pF load at most, no DC load                     |
-| code[6:0]   | input     | 27 C trim code, static CMOS levels on vdd; code 0 is the lowest       |
-| r3code[4:0] | input     | curvature code, static CMOS levels on vdd, R3 = 20 kohm times the code; tie to 5 for the one-point trim |
+| code[6:0]   | input     | 27 C trim code, static CMOS levels on vdd, at its final level from the start of the supply ramp (datasheet section 6); code 0 is the lowest |
+| r3code[4:0] | input     | curvature code, static CMOS levels on vdd, at its final level from the start of the supply ramp (datasheet section 6), R3 = 20 kohm times the code; tie to 5 for the one-point trim |
 
 ## 2. Results
 
