@@ -692,7 +692,8 @@ def heading(title, rule="-"):
 
 
 def list_table(header, rows, widths=None, title=None):
-    lines = [".. list-table::" + f" {title}" * bool(title), "   :header-rows: 1"]
+    directive = f".. list-table:: {title}" if title else ".. list-table::"
+    lines = [directive, "   :header-rows: 1"]
     if widths:
         lines.append("   :widths: " + " ".join(str(width) for width in widths))
     lines.append("")

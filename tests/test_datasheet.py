@@ -222,4 +222,5 @@ def test_records_of_the_6_bit_string_are_labelled():
     row = datasheet.earlier_step_row(corners, spec, "mV")
     assert row[0].endswith("mismatch samples of the 6-bit string")
     assert row[-1] == "tables/corners.txt, 6-bit string, schematic"
-    assert appears(datasheet.list_table(["Parameter"] * len(row), [row])[-len(row) - 1:], committed)
+    cells = datasheet.list_table(["Parameter"] * len(row), [row])
+    assert appears(cells[cells.index(f"   * - {row[0]}"):], committed)
