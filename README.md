@@ -154,20 +154,27 @@ Set up a fresh machine and run the whole reference at typical (the layout is dra
 
     python3 -m pip install pytest numpy matplotlib klayout && make typ
 
-From a fresh clone at 4af6fc3 with an empty HOME and nothing built, on 8 cores, this line took
-4 min 21 s of wall time and 14.4 CPU minutes (/usr/bin/time -v: 260.6 s wall, 854.6 s user and
-10.2 s system, on 2026-12-26), the layout and the extraction included.
+From a fresh clone at 14fbcc0 with an empty HOME and nothing built, on 8 cores, this line took
+6 min 45 s of wall time and 23.1 CPU minutes (/usr/bin/time -v: 404.5 s wall, 1372.9 s user and
+14.6 s system, on 2026-12-26), the layout and the extraction included. At 4af6fc3, whose make typ
+runs the same decks, it took 4 min 21 s and 14.4 CPU minutes earlier on the same day.
 
 Run the tests, the open list and the whole sign-off:
 
     make test
 
-In a clean clone at 4af6fc3 with an empty HOME on 8 cores, `bash .ci/run` (which calls make
-test) took 20 min 12 s of wall time and 106.6 CPU minutes (/usr/bin/time -v: 1212.0 s wall,
-6340.5 s user and 52.9 s system, on 2026-12-26), within CI's 30 minutes and its 150 CPU minutes,
-the cap that is set so that a 2-core machine finishes within 120 minutes (no run on 2 cores was
-made). `signoff run signoff/lunagap.toml` took 651 s for its 26 rows and 210 s for its four
-faults in that run.
+In a clean clone at 14fbcc0 with an empty HOME on 8 cores, `bash .ci/run` (which calls make
+test) took 28 min 45 s of wall time and 157.7 CPU minutes (/usr/bin/time -v: 1725.4 s wall,
+9387.7 s user and 73.0 s system, on 2026-12-26). That is within CI's 30 minutes but over its 150
+CPU minutes, the cap that is set so that a 2-core machine finishes within 120 minutes (no run on
+2 cores was made), and the excess stands in signoff/pending. `signoff run signoff/lunagap.toml`
+took 971 s for its 26 rows and 346 s for its four faults in that run. The decks are those of
+4af6fc3, where the same command took 20 min 12 s and 106.6 CPU minutes (1212.0 s wall, 6340.5 s
+user, 52.9 s system) earlier on 2026-12-26, and a clean-clone run at feb36f0, made earlier the same
+evening, took 26 min 28 s and 145.0 CPU minutes. After the run at feb36f0 the tc deck at
+tt took 36.2 CPU s (`signoff sim signoff/lunagap.toml tc --corner tt --samples 0 -j 1`) against
+the 24.7 s of design review section 9.3, so the same runs cost about 1.5 times the CPU time on
+the machine that day.
 
 Plots need matplotlib (`python3 -m lunagap.plots`). `make tables` writes the device tables of tables/ (gm/ID, Ic-VBE and beta(T)) and the R3 sizing
 record tables/r3_sizing.txt. `make blocks` types out the regular netlists, `make blocks-bench` runs the block benches of bench/blocks/ (the R3 selector at every r3 code and the trim selector at every code by default, BLOCK_BENCHES="r3sel trim"; make test runs them) at tt, slow_cold and fast_hot into build/blocks/, `make layout` draws the core into
